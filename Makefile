@@ -1,0 +1,41 @@
+# serom build and test
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+export PDK := ihp-sg13g2
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
+ROM_OUTPUTS := rom/rom_array.spice rom/serom_expected.svh rom/expected.txt
+
+.PHONY: all netlists rom rtl test pytest signoff clean
+
+all: netlists rom rtl
+
+# netlist the leaf cells
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem -N $(@F) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# rebuild the generated views beside the committed ones
+rom: build/rom/expected.txt
+
+build/rom/expected.txt: content/serom.hex rom/serom_gen.py
+	$(PYTHON) rom/serom_gen.py content/serom.hex --out build/rom
+
+test: all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$config"; signoff run $$config; \
+	done
+
+clean:
+	rm -rf build
