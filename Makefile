@@ -17,14 +17,18 @@ netlists: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem -N $(@F) $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem -N $(@F) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # rebuild the generated views beside the committed ones
-rom: build/rom/expected.txt
+rom: build/rom/expected.txt build/benches/read.sp
 
 build/rom/expected.txt: content/serom.hex rom/serom_gen.py
 	$(PYTHON) rom/serom_gen.py content/serom.hex --out build/rom
+
+build/benches/read.sp: content/serom.hex benches/read_gen.py rom/serom_gen.py
+	@mkdir -p $(@D)
+	$(PYTHON) benches/read_gen.py content/serom.hex --out $@
 
 test: all pytest signoff
 

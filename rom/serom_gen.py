@@ -189,9 +189,10 @@ def expected_text(signature, source_name):
 
 
 def source_label(path):
-    # Keep absolute paths out of the outputs so every build is byte for byte the same
-    if os.path.isabs(path):
-        path = os.path.relpath(path, REPO_ROOT)
+    # Name the source from the checkout root so the outputs do not depend on the working folder
+    absolute = os.path.abspath(path)
+    if os.path.commonpath([absolute, REPO_ROOT]) == REPO_ROOT:
+        path = os.path.relpath(absolute, REPO_ROOT)
     return path.replace(os.sep, "/")
 
 

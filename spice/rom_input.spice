@@ -55,12 +55,11 @@ Xg1 GN LCLK VDD VSS rom_inv4
 Xwlclk LCLK VSS cparasitic C=5f
 
 * wordline enable
-* WLEN rises eight gates after LCLK, once the slowest predecode path has settled,
-* and falls four gates after LCLK, so the output latch holds before any wordline drops.
+* WLEN rises six gates after LCLK, once the slowest predecode path has settled for an
+* address that met the setup time, and falls four gates after LCLK, so the output
+* latch holds before any wordline drops.
 Xdl1 LCLK G1 VDD VSS rom_inv
-Xdl2 G1 G2 VDD VSS rom_inv
-Xdl3 G2 G3 VDD VSS rom_inv
-Xdl4 G3 GD VDD VSS rom_inv
+Xdl2 G1 GD VDD VSS rom_inv
 Xwe0 GD LCLK WN VDD VSS rom_nand2
 Xwe1 WN W1 VDD VSS rom_inv
 Xwe2 W1 W2 VDD VSS rom_inv

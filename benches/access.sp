@@ -1,0 +1,191 @@
+serom access time, setup and falling-edge order
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include ../build/xschem/rom_inv.spice
+.include ../build/xschem/rom_inv4.spice
+.include ../build/xschem/rom_nand2.spice
+.include ../build/xschem/rom_nor2.spice
+.include ../build/xschem/rom_tglatch.spice
+.include ../build/xschem/rom_mux2.spice
+.include ../build/xschem/rom_wldrv.spice
+.include ../build/xschem/rom_coltree.spice
+.include ../build/xschem/rom_keeper.spice
+.include ../build/xschem/rom_sense.spice
+.include ../build/xschem/rom_latch.spice
+.include ../rom/rom_array.spice
+.include ../spice/rom_input.spice
+.include ../spice/rom_rowdec.spice
+.include ../spice/serom_datapath.spice
+.include ../spice/serom_core.spice
+
+.param vdd=1.2
+* datasheet address setup to CLK rise
+.param setup=0.5n
+
+* supplies
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+
+* clock, 125 MHz, rises (50%) at 4.05 ns + 8 ns k
+VCLK CLK_SRC 0 PULSE(0 {vdd} 4n 100p 100p 3.9n 8n)
+RCLK CLK_SRC CLK 200
+
+* Address per cycle k: 0, 63, 40, 20, 40, 20, 21, 20, 63, 0.
+* Words 40 and 20 sit on complementary rows 10 and 5 and are applied exactly at
+* the setup time before rises 3 and 4. Every other change comes 0.1 ns after a rise,
+* and the changes at rises 5 and 6 flip A0 inside row 5 while 0 or F is still held.
+VA0 A0_SRC 0 PWL(0 0 4.1n 0 4.2n {vdd} 12.1n {vdd} 12.2n 0 44.1n 0 44.2n {vdd} 52.1n {vdd} 52.2n 0
++ 60.1n 0 60.2n {vdd} 68.1n {vdd} 68.2n 0)
+VA1 A1_SRC 0 PWL(0 0 4.1n 0 4.2n {vdd} 12.1n {vdd} 12.2n 0 60.1n 0 60.2n {vdd} 68.1n {vdd} 68.2n 0)
+VA2 A2_SRC 0 PWL(0 0 4.1n 0 4.2n {vdd} 12.1n {vdd} 12.2n 0 {28.0n-setup} 0 {28.1n-setup} {vdd}
++ {36.0n-setup} {vdd} {36.1n-setup} 0 36.1n 0 36.2n {vdd} 68.1n {vdd} 68.2n 0)
+VA3 A3_SRC 0 PWL(0 0 4.1n 0 4.2n {vdd} {28.0n-setup} {vdd} {28.1n-setup} 0 {36.0n-setup} 0 {36.1n-setup} {vdd}
++ 36.1n {vdd} 36.2n 0 60.1n 0 60.2n {vdd} 68.1n {vdd} 68.2n 0)
+VA4 A4_SRC 0 PWL(0 0 4.1n 0 4.2n {vdd} 12.1n {vdd} 12.2n 0 {28.0n-setup} 0 {28.1n-setup} {vdd}
++ {36.0n-setup} {vdd} {36.1n-setup} 0 36.1n 0 36.2n {vdd} 68.1n {vdd} 68.2n 0)
+VA5 A5_SRC 0 PWL(0 0 4.1n 0 4.2n {vdd} {28.0n-setup} {vdd} {28.1n-setup} 0 {36.0n-setup} 0 {36.1n-setup} {vdd}
++ 36.1n {vdd} 36.2n 0 60.1n 0 60.2n {vdd} 68.1n {vdd} 68.2n 0)
+RA0 A0_SRC A0 1k
+RA1 A1_SRC A1 1k
+RA2 A2_SRC A2 1k
+RA3 A3_SRC A3 1k
+RA4 A4_SRC A4 1k
+RA5 A5_SRC A5 1k
+
+* enable high, margin mode from rise 8
+VEN EN_SRC 0 {vdd}
+REN EN_SRC EN 1k
+VTM TM_SRC 0 PWL(0 0 60.1n 0 60.2n {vdd})
+RTM TM_SRC TM_MARGIN 1k
+
+* self-test inputs idle
+VBIST BIST_SRC 0 0
+RSEL BIST_SRC BIST_SEL 1k
+RB0 BIST_SRC BIST_A0 1k
+RB1 BIST_SRC BIST_A1 1k
+RB2 BIST_SRC BIST_A2 1k
+RB3 BIST_SRC BIST_A3 1k
+RB4 BIST_SRC BIST_A4 1k
+RB5 BIST_SRC BIST_A5 1k
+
+* core and DOUT loads
+Xcore CLK A0 A1 A2 A3 A4 A5 EN TM_MARGIN BIST_SEL BIST_A0 BIST_A1 BIST_A2 BIST_A3 BIST_A4 BIST_A5
++ DOUT0 DOUT1 DOUT2 DOUT3 VDD VSS serom_core
+CD0 DOUT0 0 20f
+CD1 DOUT1 0 20f
+CD2 DOUT2 0 20f
+CD3 DOUT3 0 20f
+
+.options method=gear reltol=1e-4 rshunt=1e12
+
+.control
+save v(CLK) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(VDD)
++ v(xcore.xpath.lclk) v(xcore.xpath.wlen) v(xcore.xpath.pclk) v(xcore.xpath.xinput.latn)
++ v(xcore.xpath.wl15) v(xcore.xpath.sn1) v(xcore.xpath.so1)
+tran 20p 84n
+
+let vsup = v(VDD)[0]
+let vhalf = vsup/2
+let vhigh = 0.7*vsup
+let vlow = 0.3*vsup
+
+* access of each bit, 0 to F after word 0 (rise 1) and after the setup case (rise 4)
+let access_ns = 0
+foreach start 11.9n 35.9n
+  foreach bit 0 1 2 3
+    let delay = 1e3
+    meas tran delay TRIG v(CLK) VAL=$&vhalf RISE=1 TD=$start TARG v(DOUT$bit) VAL=$&vhalf RISE=1 TD=$start
+    if delay*1e9 > access_ns
+      let access_ns = delay*1e9
+    end
+  end
+end
+
+* access in margin mode, 0 to F at rise 8
+let access_margin_ns = 0
+foreach bit 0 1 2 3
+  let delay = 1e3
+  meas tran delay TRIG v(CLK) VAL=$&vhalf RISE=1 TD=67.9n TARG v(DOUT$bit) VAL=$&vhalf RISE=1 TD=67.9n
+  if delay*1e9 > access_margin_ns
+    let access_margin_ns = delay*1e9
+  end
+end
+
+* stages of the rise-1 read on bit 1, the 16-cell column
+let t_clk = 1e3
+let t_wlen = 2e3
+let t_wl = 2e3
+let t_sn = 2e3
+let t_so = 2e3
+let t_dout = 2e3
+meas tran t_clk WHEN v(CLK)=$&vhalf RISE=1 TD=11.9n
+meas tran t_wlen WHEN v(xcore.xpath.wlen)=$&vhalf RISE=1 TD=11.9n
+meas tran t_wl WHEN v(xcore.xpath.wl15)=$&vhalf RISE=1 TD=11.9n
+meas tran t_sn WHEN v(xcore.xpath.sn1)=$&vhalf FALL=1 TD=11.9n
+meas tran t_so WHEN v(xcore.xpath.so1)=$&vhalf RISE=1 TD=11.9n
+meas tran t_dout WHEN v(DOUT1)=$&vhalf RISE=1 TD=11.9n
+let stage_wlen_ns = (t_wlen - t_clk)*1e9
+let stage_wordline_ns = (t_wl - t_wlen)*1e9
+let stage_bitline_ns = (t_sn - t_wl)*1e9
+let stage_sense_ns = (t_so - t_sn)*1e9
+let stage_dout_ns = (t_dout - t_so)*1e9
+
+* falling-edge order after the rise-1 read
+let f_clk = 1e3
+let f_lclk = 2e3
+let f_wlen = 3e3
+let f_pclk = 4e3
+let f_latch = 4e3
+meas tran f_clk WHEN v(CLK)=$&vhalf FALL=1 TD=15.9n
+meas tran f_lclk WHEN v(xcore.xpath.lclk)=$&vhalf FALL=1 TD=15.9n
+meas tran f_wlen WHEN v(xcore.xpath.wlen)=$&vhalf FALL=1 TD=15.9n
+meas tran f_pclk WHEN v(xcore.xpath.pclk)=$&vhalf FALL=1 TD=15.9n
+meas tran f_latch WHEN v(xcore.xpath.xinput.latn)=$&vhalf RISE=1 TD=15.9n
+let skew_lclk_ns = (f_lclk - f_clk)*1e9
+let skew_wlen_ns = (f_wlen - f_lclk)*1e9
+let skew_precharge_ns = (f_pclk - f_wlen)*1e9
+let skew_latch_open_ns = (f_latch - f_wlen)*1e9
+
+* DOUT at each falling edge and 0.2 ns before the next rise, rises 1 to 9
+compose expected values 1 1 0 1 0 1 0 1 0
+let check_errors = 0
+let cycle = 0
+while cycle < 9
+  let t_fall = 16.05e-9 + 8e-9*cycle
+  let t_late = 19.85e-9 + 8e-9*cycle
+  let want = expected[cycle]
+  foreach bit 0 1 2 3
+    foreach late 0 1
+      let t_check = t_fall + $late*(t_late - t_fall)
+      let level = vhalf
+      meas tran level FIND v(DOUT$bit) AT=$&t_check
+      if want > 0.5
+        if level < vhigh
+          let check_errors = check_errors + 1
+        end
+      else
+        if level > vlow
+          let check_errors = check_errors + 1
+        end
+      end
+    end
+  end
+  let cycle = cycle + 1
+end
+
+echo "access_ns = $&access_ns"
+echo "access_margin_ns = $&access_margin_ns"
+echo "check_errors = $&check_errors"
+echo "stage_wlen_ns = $&stage_wlen_ns"
+echo "stage_wordline_ns = $&stage_wordline_ns"
+echo "stage_bitline_ns = $&stage_bitline_ns"
+echo "stage_sense_ns = $&stage_sense_ns"
+echo "stage_dout_ns = $&stage_dout_ns"
+echo "skew_lclk_ns = $&skew_lclk_ns"
+echo "skew_wlen_ns = $&skew_wlen_ns"
+echo "skew_precharge_ns = $&skew_precharge_ns"
+echo "skew_latch_open_ns = $&skew_latch_open_ns"
+.endc
+
+.end
