@@ -30,6 +30,13 @@ build/benches/read.sp: content/serom.hex benches/read_gen.py rom/serom_gen.py
 	@mkdir -p $(@D)
 	$(PYTHON) benches/read_gen.py content/serom.hex --out $@
 
+# compile the self-test for d_cosim
+rtl: build/rtl/serom_bist.vvp
+
+build/rtl/serom_bist.vvp: rtl/serom_bist.sv rom/serom_expected.svh
+	@mkdir -p $(@D)
+	iverilog -g2012 -I rom -o $@ rtl/serom_bist.sv
+
 test: all pytest signoff
 
 pytest:

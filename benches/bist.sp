@@ -83,7 +83,7 @@ save v(VDD) v(bist_done) v(bist_pass) v(sig15) v(sig14) v(sig13) v(sig12) v(sig1
 + v(sig7) v(sig6) v(sig5) v(sig4) v(sig3) v(sig2) v(sig1) v(sig0)
 
 * run one clearing cycle, one start cycle, 64 words and 2 spare cycles
-tran 20p 545n
+tran 100p 545n
 
 * judge the flags at the last point, which must lie at the end of the run
 let last = length(time) - 1

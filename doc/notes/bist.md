@@ -62,7 +62,7 @@ The first runs used a behavioural stand-in for serom_core, built from XSPICE dig
 | stand-in, transient cut at 520 ns | `ngspice -b` | tt models, 1.2 V | 0 | -1 | |
 | stand-in, BIST_START never raised | `ngspice -b` | tt models, 1.2 V | 0 | 65535 | |
 
-The run on the transistor read path is listed below once it has been made.
+The bench has not been run on the transistor read path yet, so the signature row has no figure from transistors.
 
 ## Failures met
 
