@@ -8,7 +8,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 ROM_OUTPUTS := rom/rom_array.spice rom/serom_expected.svh rom/expected.txt
 
-.PHONY: all netlists rom rtl test pytest signoff clean
+.PHONY: all netlists rom rtl test pytest signoff read_tt plots clean
 
 all: netlists rom rtl
 
@@ -47,6 +47,14 @@ signoff:
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; signoff run $$config; \
 	done
+
+# read the default content at the typical corner
+read_tt: all
+	signoff sim signoff/serom.toml read --corner tt
+
+# datasheet plots, after a signoff run
+plots: all
+	$(PYTHON) doc/plots/make_plots.py
 
 clean:
 	rm -rf build
