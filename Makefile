@@ -21,7 +21,7 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # rebuild the generated views beside the committed ones
-rom: build/rom/expected.txt build/benches/read.sp
+rom: build/rom/expected.txt build/benches/read.sp build/benches/margin.sp
 
 build/rom/expected.txt: content/serom.hex rom/serom_gen.py
 	$(PYTHON) rom/serom_gen.py content/serom.hex --out build/rom
@@ -29,6 +29,10 @@ build/rom/expected.txt: content/serom.hex rom/serom_gen.py
 build/benches/read.sp: content/serom.hex benches/read_gen.py rom/serom_gen.py
 	@mkdir -p $(@D)
 	$(PYTHON) benches/read_gen.py content/serom.hex --out $@
+
+build/benches/margin.sp: content/serom.hex benches/read_gen.py rom/serom_gen.py
+	@mkdir -p $(@D)
+	$(PYTHON) benches/read_gen.py content/serom.hex --margin --out $@
 
 # compile the self-test for d_cosim
 rtl: build/rtl/serom_bist.vvp

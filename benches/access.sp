@@ -132,11 +132,12 @@ let stage_sense_ns = (t_so - t_sn)*1e9
 let stage_dout_ns = (t_dout - t_so)*1e9
 
 * falling-edge order after the rise-1 read
+* An edge that never comes stays at -1, so the skew into it is negative.
 let f_clk = 1e3
-let f_lclk = 2e3
-let f_wlen = 3e3
-let f_pclk = 4e3
-let f_latch = 4e3
+let f_lclk = -1
+let f_wlen = -1
+let f_pclk = -1
+let f_latch = -1
 meas tran f_clk WHEN v(CLK)=$&vhalf FALL=1 TD=15.9n
 meas tran f_lclk WHEN v(xcore.xpath.lclk)=$&vhalf FALL=1 TD=15.9n
 meas tran f_wlen WHEN v(xcore.xpath.wlen)=$&vhalf FALL=1 TD=15.9n

@@ -97,10 +97,10 @@ let vhalf = vsup/2
 let t_rise = 1
 meas tran t_rise WHEN v(CLK)=$&vhalf RISE=1
 let t_end = t_rise + 10e-9
-let start = -1
-let finish = 1e3
-let start_bare = -1
-let finish_bare = 1e3
+let start = 1e3
+let finish = -1
+let start_bare = 1e3
+let finish_bare = -1
 meas tran start MAX v(xcore.bl9) FROM=$&t_rise TO=$&t_end
 meas tran finish FIND v(xcore.bl9) AT=$&t_end
 meas tran start_bare MAX v(NBL9) FROM=$&t_rise TO=$&t_end

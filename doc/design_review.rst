@@ -79,9 +79,9 @@ A second reading of the plan raised three more cases.
      - pytest: every row read as a dead 5, A, 5, A row changes the signature, the former MISR cancels it, and the sixteen cell contributions of each row have rank 16. The logic bench case is not built yet (pending).
    * - Margin read strobe
      - high
-     - A weak cell that misses 3.0 ns in mission mode still passes a margin read at the normal 125 MHz clock, because nothing sets the margin read's CLK high time.
-     - The margin read's CLK high time must be set from the healthy access_margin_ns plus a guard band, with a bench that rejects a weakened cell.
-     - Still open (pending). Healthy access_margin_ns from the access bench: 2.742 ns at slow, -40 C, 1.390 ns at tt, -40 C.
+     - A weak cell that misses 3.0 ns in mission mode still passes a margin read at the normal 125 MHz clock, because nothing sets the margin read's CLK high time. A standalone access run at slow, 125 C with the cell of word 63, bit 1 given a 1.3 um channel showed it: 3.18 ns in mission mode, 3.76 ns in margin mode, and no wrong sample with a 4 ns high phase.
+     - The margin read runs at 1.08 V and 125 C with a CLK high time of 2.5 ns, the healthy margin access there (2.20 ns at slow) plus a 0.3 ns guard band.
+     - margin bench (all 64 words, TM_MARGIN high, 2.5 ns high time) as the project's margin_screen row at every corner, 1.08 V, 125 C: 0 wrong words at slow in ``signoff sim signoff/serom.toml margin --corner slow``. The weak cell is a planted fault (tests/faults/weak_cell.patch) that must fail both margin_screen and access; a standalone margin run with it gave 1 wrong word at slow, 125 C.
    * - Drawn array never checked
      - medium
      - A configuration of kind models judges schematics, so once the wire estimates are removed the core benches would run on an optimistic netlist, and DRC and LVS of the drawn array would go unseen.

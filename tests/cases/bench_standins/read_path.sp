@@ -1,7 +1,7 @@
 * Stand-in read path for bench tests
 
 * Every waveform comes from a global stimulus node, which the test drives with its own
-* source. An undriven stimulus node leaves the matrix singular, so the run fails loudly.
+* source, idle ones at 0 V.
 .global stim_dout0 stim_dout1 stim_dout2 stim_dout3 stim_supply
 + stim_lclk stim_wlen stim_pclk stim_latn stim_wl15 stim_sn1 stim_so1
 + stim_bitline stim_keeper

@@ -80,9 +80,9 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | xschem/ | leaf cells as xschem schematics |
 | spice/ | blocks above the leaves (rom_input, rom_rowdec, serom_datapath, serom_core) |
 | rtl/ | serom_bist, the self-test |
-| benches/ | ngspice testbenches (access, read, droop, trip, bist) and the writer of the read bench |
+| benches/ | ngspice testbenches (access, read, margin, droop, trip, bist) and the writer of the read and margin benches |
 | signoff/ | serom.toml, the locked serom.limits.toml, and pending |
-| tests/ | pytest tests, with own inputs in tests/cases/ |
+| tests/ | pytest tests, with own inputs and bench stand-ins in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | design review table and design notes |
 
 ## Tools and packages
@@ -93,6 +93,6 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | xschem | netlists of the leaf cells |
 | Icarus Verilog 13 | the self-test in ngspice's d_cosim |
 | Python 3 (standard library) | content generator and read bench writer |
-| pytest | generator tests |
+| pytest | generator and bench measurement tests |
 | signoff | sign-off |
 | GNU make | build |

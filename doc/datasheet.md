@@ -84,7 +84,14 @@ With TM_MARGIN high the sense trip point moves down by 160 mV or more, so a cell
 | slow, 125 C | 2.198 ns |
 | fast, 125 C | 0.930 ns |
 
-To screen weak cells, set TM_MARGIN high while CLK is low, wait one cycle, read every word and compare it with the expected content, then set TM_MARGIN low. A margin read only rejects slow cells when its CLK high time is short enough that a cell missing the 3.0 ns access time cannot reach the margin trip point before the falling edge. That CLK high time has not been characterised yet, so the margin read at the normal 125 MHz clock screens only cells that are far too weak.
+To screen weak cells, run the tester at 1.08 V and 125 C. Set TM_MARGIN high while CLK is low, read every word with a CLK high time of 2.5 ns (period 8 ns) and compare it with the expected content, then set TM_MARGIN low. The 2.5 ns high time is the healthy margin access at 1.08 V and 125 C (2.20 ns at slow) plus a 0.3 ns guard band. A cell that misses the 3.0 ns access time in mission mode needs about 3.5 ns in margin mode, so it reads wrong and the part is rejected. At the normal 4 ns high phase the same cell would pass.
+
+| Check | Result | Run |
+|---|---|---|
+| healthy array, all 64 words, margin read at 2.5 ns high time | 0 wrong words | `signoff sim signoff/serom.toml margin --corner slow` (1.08 V, 125 C) |
+| word 63, bit 1 cell with a 1.3 um channel, mission access | 3.18 ns | standalone access run, slow, 125 C |
+| same cell, margin access | 3.76 ns | same run |
+| same cell, margin read at 2.5 ns high time | 1 wrong word | standalone margin run, slow, 125 C |
 
 ## Self-test
 
