@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of serom was reviewed against the specification before design work started, by working concrete cases through it at the worst corner. Each finding below changed the plan. The table gives the failing case, the fix, and the test or run that covers it with the figure that run gave. Unless a row says otherwise, the figures come from ``signoff run signoff/serom.toml`` on commit d30139e, on the schematic netlists with estimated wire capacitance.
+The plan of serom was reviewed against the specification before design work started, by working concrete cases through it at the worst corner. Each finding below changed the plan. The table gives the failing case, the fix, and the test or run that covers it with the figure that run gave. Unless a row says otherwise, the figures come from ``signoff run signoff/serom.toml`` inside ``bash .ci/run`` on a clean clone of commit 8c7768e, on the schematic netlists with estimated wire capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan of serom was reviewed against the specification before design work star
      - medium
      - About 85 simulations, and a 64-cycle bench may take 9 to 15 minutes if a cycle costs what the first guesses said.
      - Seconds per cycle are measured before the long benches are written. Faults aim at access, trip, logic and layout.
-     - Probe deck: 5.0 s per cycle at tt and 4.7 s at slow with a 100 ps output step, 9.1 and 13.8 s with a 10 ps step (doc/notes/run_time.md). The whole ``signoff run`` took 15 minutes of wall time and 81 minutes of CPU on 8 cores. No fault is built yet.
+     - Probe deck: 5.0 s per cycle at tt and 4.7 s at slow with a 100 ps output step, 9.1 and 13.8 s with a 10 ps step (doc/notes/run_time.md). ``bash .ci/run`` on a clean clone took 20 min 38 s of wall time and 115 min of CPU on 8 cores. The weak-cell faults aim at access and the margin screen. The four planted design faults are not built yet.
    * - R8 trip spread
      - low
      - With the inverter set for 0.55 VDD at tt, fs and sf move it to about 0.47 and 0.62 VDD.
@@ -81,7 +81,7 @@ A second reading of the plan raised three more cases.
      - high
      - A weak cell that misses 3.0 ns in mission mode still passes a margin read at the normal 125 MHz clock, because nothing sets the margin read's CLK high time. A standalone access run at slow, 125 C with the cell of word 63, bit 1 given a 1.3 um channel showed it: 3.18 ns in mission mode, 3.76 ns in margin mode, and no wrong sample with a 4 ns high phase.
      - The margin read runs at 1.08 V and 125 C with a CLK high time of 2.5 ns, the healthy margin access there (2.20 ns at slow) plus a 0.3 ns guard band.
-     - margin bench (all 64 words, TM_MARGIN high, 2.5 ns high time) as the project's margin_screen row at every corner, 1.08 V, 125 C: 0 wrong words at slow in ``signoff sim signoff/serom.toml margin --corner slow``. The weak cell is a planted fault (tests/faults/weak_cell.patch) that must fail both margin_screen and access; a standalone margin run with it gave 1 wrong word at slow, 125 C.
+     - margin bench (all 64 words, TM_MARGIN high, 2.5 ns high time) as the project's margin_screen row at every corner, 1.08 V, 125 C: 0 wrong words at all five corners. The weak cell is a planted fault (tests/faults/weak_cell.patch) that must fail both margin_screen and access, and the same run caught it in both: access 3.180 ns at slow, 125 C, and 1 wrong word in the margin screen at tt, slow, sf and fs (none at fast).
    * - Drawn array never checked
      - medium
      - A configuration of kind models judges schematics, so once the wire estimates are removed the core benches would run on an optimistic netlist, and DRC and LVS of the drawn array would go unseen.

@@ -39,7 +39,7 @@ To build everything and pass the tests (pytest, then `signoff run` on each confi
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/serom.toml` on commit d30139e, simulated on the schematic netlists with estimated wire capacitance on the array. The array is not drawn yet, so no figure is from an extracted layout.
+Every figure below comes from one run of `signoff run signoff/serom.toml` inside `bash .ci/run` on a clean clone of commit 8c7768e, simulated on the schematic netlists with estimated wire capacitance on the array. The array is not drawn yet, so no figure is from an extracted layout.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -54,6 +54,9 @@ Every figure below comes from one run of `signoff run signoff/serom.toml` on com
 | margin trip gap | 60 mV or more | 161.6 mV | slow |
 | trip sigma, 50 fixed-seed samples | 10 mV or less | 5.64 mV | tt |
 | self-test signature | equal | equal (0xCA15) at every corner | all five corners |
+| margin screen (own row): words wrong in a margin read, 2.5 ns CLK high time | 0 | 0 at every corner | all five corners at 1.08 V, 125 C |
+
+The planted weak cell (tests/faults/weak_cell.patch) is caught by both rows that must reject it, in the same run: access 3.180 ns at slow, 125 C, and 1 wrong word in the margin screen at tt, slow, sf and fs (none at fast).
 
 Access at each corner and temperature, from the same run:
 

@@ -35,7 +35,7 @@ A cycle with EN low at the rising edge leaves the array idle, and DOUT keeps the
 | DOUT valid | from the access time until 0.2 ns before the next rise, at least | tested |
 | CLK to WLEN, slow, 125 C | 0.800 ns | |
 
-Access time at each corner, from `signoff run signoff/serom.toml` on commit d30139e (schematic):
+Access time at each corner, from `signoff run signoff/serom.toml` inside `bash .ci/run` on a clean clone of commit 8c7768e (schematic):
 
 | Corner | Process, supply | -40 C | 125 C |
 |---|---|---|---|
@@ -88,10 +88,11 @@ To screen weak cells, run the tester at 1.08 V and 125 C. Set TM_MARGIN high whi
 
 | Check | Result | Run |
 |---|---|---|
-| healthy array, all 64 words, margin read at 2.5 ns high time | 0 wrong words | `signoff sim signoff/serom.toml margin --corner slow` (1.08 V, 125 C) |
+| healthy array, all 64 words, margin read at 2.5 ns high time | 0 wrong words at every corner | `signoff run signoff/serom.toml` in `bash .ci/run`, commit 8c7768e (1.08 V, 125 C) |
 | word 63, bit 1 cell with a 1.3 um channel, mission access | 3.18 ns | standalone access run, slow, 125 C |
 | same cell, margin access | 3.76 ns | same run |
-| same cell, margin read at 2.5 ns high time | 1 wrong word | standalone margin run, slow, 125 C |
+| same cell, margin read at 2.5 ns high time | 1 wrong word at tt, slow, sf and fs, none at fast | weak-cell fault in the same CI run |
+| same cell, access in the signoff fault run | 3.180 ns | weak-cell fault in the same CI run, slow, 125 C |
 
 ## Self-test
 

@@ -12,3 +12,7 @@ The long benches (read and bist) simulate 64 or more clock cycles of the whole c
 ngspice limits its internal step to the output step when no maximum step is given, so a 10 ps output step forced about 4400 points. The read and bist benches therefore print every 100 ps and let the truncation-error control place the points around the edges. The access bench keeps a 20 ps step, because it runs only 10.5 cycles and reports edge times.
 
 With the final cells, the read bench (64 reads, 516 ns) took 230 s of wall time at tt through `signoff sim signoff/serom.toml read --corner tt`, or 3.6 s per cycle.
+
+## CI wall time
+
+`bash .ci/run` on a clean clone of commit 8c7768e with an empty HOME took 20 min 38 s of wall time on 8 cores (115 min of CPU). Of that, the build and the 141 pytest tests took under a minute, the spec check of `signoff run` 786 s and the two weak-cell faults 438 s. The longest single runs are the bist bench (about 7 minutes at tt on one thread with a 100 ps output step) and the read and margin benches (about 4 minutes each).
