@@ -6,7 +6,6 @@ export PDK := ihp-sg13g2
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
-ROM_OUTPUTS := rom/rom_array.spice rom/serom_expected.svh rom/expected.txt
 
 .PHONY: all netlists rom rtl test pytest signoff read_tt plots clean
 

@@ -2,6 +2,7 @@
 # serom read bench writer
 
 import argparse
+import glob
 import os
 import sys
 
@@ -20,8 +21,9 @@ READ_HIGH_NS = 4.0
 MARGIN_HIGH_NS = 2.5
 LEVEL = {0: "0", 1: "{vdd}"}
 
-CELLS = ["rom_inv", "rom_inv4", "rom_nand2", "rom_nor2", "rom_tglatch", "rom_mux2",
-         "rom_wldrv", "rom_coltree", "rom_keeper", "rom_sense", "rom_latch"]
+# every leaf schematic, netlisted by make into build/xschem
+CELLS = sorted(os.path.splitext(os.path.basename(path))[0]
+               for path in glob.glob(os.path.join(ROOT, "xschem", "*.sch")))
 BLOCKS = ["rom/rom_array.spice", "spice/rom_input.spice", "spice/rom_rowdec.spice",
           "spice/serom_datapath.spice", "spice/serom_core.spice"]
 
@@ -92,7 +94,8 @@ def deck(words, content_name, margin=False):
         "VSS VSS 0 0",
         "",
         f"* clock, 125 MHz, rise k at {FIRST_RISE_NS} ns + 8 ns k (50%), high for {high_ns} ns",
-        f"VCLK CLK_SRC 0 PULSE(0 {{vdd}} 4n 100p 100p {high_ns - EDGE_NS:.1f}n 8n)",
+        f"VCLK CLK_SRC 0 PULSE(0 {{vdd}} {FIRST_RISE_NS - EDGE_NS / 2:g}n {EDGE_NS * 1e3:g}p {EDGE_NS * 1e3:g}p"
+        f" {high_ns - EDGE_NS:.1f}n {PERIOD_NS:g}n)",
         "RCLK CLK_SRC CLK 200",
         "",
         "* address order " + " ".join(str(address) for address in order[:12]) + " ...",
@@ -147,7 +150,7 @@ def deck(words, content_name, margin=False):
         "    let column = want$bit",
         "    let want = column[cycle]",
         "    foreach late 0 1",
-        f"      let t_check = {FIRST_RISE_NS + high_ns:.2f}e-9 + 8e-9*cycle"
+        f"      let t_check = {FIRST_RISE_NS + high_ns:.2f}e-9 + {PERIOD_NS:g}e-9*cycle"
         f" + $late*{PERIOD_NS - high_ns - LATE_CHECK_NS:.2f}e-9",
         "      let level = 0.5*vsup",
         "      meas tran level FIND v(DOUT$bit) AT=$&t_check",

@@ -19,3 +19,15 @@ The first read run at tt reported 48 wrong words, while the waveforms held every
 ## Droop came out negative without the keeper
 
 At the rise, the precharge clock and the wordline couple the bitline about 35 mV above VDD. Without the keeper, leakage had not yet brought it back below its precharged level after 10 ns, so "precharged level minus level after 10 ns" was negative. The droop bench now measures from the highest level during evaluation to the level 10 ns after the rise. This counts the settling of the coupling step as droop too, so it errs on the safe side.
+
+## Read bench writer corrupted the address waveforms
+
+The first version of benches/read_gen.py put `{vdd}` into the PWL text by replacing every " 1" with " {vdd}". That also rewrote the digit 1 at the start of every time value, so 100.1 ns became "{vdd}00.1n". The fault was seen in the written deck before any simulation ran. The writer now builds each PWL point from separate time and level tokens and maps levels through a table.
+
+## Access figure compared seconds with nanoseconds
+
+The first access bench kept the largest delay by comparing `delay`, in seconds, with `access_ns`, in nanoseconds, so every delay lost the comparison. The fault was seen in the deck before it ran. The bench now compares `delay*1e9`.
+
+## A weak cell passed the margin read at the normal clock
+
+A standalone access run at slow, 125 C, with the cell of word 63, bit 1 given a 1.3 um channel, read that cell in 3.18 ns in mission mode (past the 3.0 ns limit) and in 3.76 ns in margin mode. With a 4 ns high phase the margin read still passed it, so the test mode screened nothing at the normal clock. The margin read is now defined at 1.08 V and 125 C with a 2.5 ns CLK high time (the healthy 2.20 ns at slow plus a 0.3 ns guard band). The margin bench reads all 64 words that way, and the weak cell is a planted fault that must fail both this row and the access row.
