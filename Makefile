@@ -1,15 +1,18 @@
 # serom build and test
 
 PYTHON ?= python3
+# Python with the klayout module, for the layout picture and the rule script
+PYTHON_EXE ?= /opt/eda/bin/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export PDK := ihp-sg13g2
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists rom rtl test pytest signoff read_tt plots clean
+.PHONY: all netlists rom rtl test pytest rules signoff crossings read_tt plots clean
+.PHONY: layout layout_png
 
-all: netlists rom rtl
+all: netlists rom rtl layout
 
 # netlist the leaf cells
 netlists: $(NETLISTS)
@@ -20,7 +23,7 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # rebuild the generated views beside the committed ones
-rom: build/rom/expected.txt build/benches/read.sp build/benches/margin.sp
+rom: build/rom/expected.txt build/benches/read.sp build/benches/margin.sp build/benches/margin_short.sp
 
 build/rom/expected.txt: content/serom.hex rom/serom_gen.py
 	$(PYTHON) rom/serom_gen.py content/serom.hex --out build/rom
@@ -33,6 +36,29 @@ build/benches/margin.sp: content/serom.hex benches/read_gen.py rom/serom_gen.py
 	@mkdir -p $(@D)
 	$(PYTHON) benches/read_gen.py content/serom.hex --margin --out $@
 
+build/benches/margin_short.sp: content/serom.hex benches/read_gen.py rom/serom_gen.py
+	@mkdir -p $(@D)
+	$(PYTHON) benches/read_gen.py content/serom.hex --short --out $@
+
+# draw the array in Magic from the generated script
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/rom_array.gds
+
+# Remove the old rom_array.mag first, because Magic would load it and draw over it.
+# Magic writes its own files under HOME, which can be empty in CI.
+build/layout/rom_array.gds: rom/rom_array.tcl
+	@mkdir -p $(@D)/home
+	rm -f $(@D)/rom_array.mag $@
+	cd $(@D) && printf 'if {[catch {source %s} message]} {puts stderr $$message; exit 1}\nsave rom_array\ngds write rom_array\nquit -noprompt\n' \
+	  $(CURDIR)/$< \
+	  | HOME=$(CURDIR)/$(@D)/home magic -dnull -noconsole -rcfile $(MAGICRC) > magic.log 2>&1
+	@test -s $(@D)/rom_array.mag && test -s $@ || { echo "Magic wrote no layout, see $(@D)/magic.log"; exit 1; }
+
+# layout picture for the notes
+layout_png: layout
+	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/rom_array.gds doc/plots/rom_array_layout.png
+
 # compile the self-test for d_cosim
 rtl: build/rtl/serom_bist.vvp
 
@@ -40,7 +66,11 @@ build/rtl/serom_bist.vvp: rtl/serom_bist.sv rom/serom_expected.svh
 	@mkdir -p $(@D)
 	iverilog -g2012 -I rom -o $@ rtl/serom_bist.sv
 
-test: all pytest signoff
+test: all pytest rules signoff
+
+# two kit rules measured on the drawn array by the project's own script
+rules: layout
+	$(PYTHON_EXE) layout/rules.py build/layout/rom_array.gds rom_array
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -50,6 +80,12 @@ signoff:
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; signoff run $$config; \
 	done
+
+# shortest bench of each block at the crossings of the specification's ranges, outside CI
+CROSSINGS_CORES ?= 4
+
+crossings: all
+	signoff sim benches/crossings.toml access droop trip -j $(CROSSINGS_CORES) --out build/signoff/crossings
 
 # read the default content at the typical corner
 read_tt: all

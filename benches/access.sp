@@ -31,21 +31,26 @@ VSS VSS 0 0
 VCLK CLK_SRC 0 PULSE(0 {vdd} 4n 100p 100p 3.9n 8n)
 RCLK CLK_SRC CLK 200
 
-* Address per cycle k: 0, 63, 40, 20, 40, 20, 21, 20, 63, 0.
-* Words 40 and 20 sit on complementary rows 10 and 5 and are applied exactly at
-* the setup time before rises 3 and 4. Every other change comes 0.1 ns after a rise,
-* and the changes at rises 5 and 6 flip A0 inside row 5 while 0 or F is still held.
-VA0 A0_SRC 0 PWL(0 0 4.1n 0 4.2n {vdd} 12.1n {vdd} 12.2n 0 44.1n 0 44.2n {vdd} 52.1n {vdd} 52.2n 0
-+ 60.1n 0 60.2n {vdd} 68.1n {vdd} 68.2n 0)
-VA1 A1_SRC 0 PWL(0 0 4.1n 0 4.2n {vdd} 12.1n {vdd} 12.2n 0 60.1n 0 60.2n {vdd} 68.1n {vdd} 68.2n 0)
-VA2 A2_SRC 0 PWL(0 0 4.1n 0 4.2n {vdd} 12.1n {vdd} 12.2n 0 {28.0n-setup} 0 {28.1n-setup} {vdd}
-+ {36.0n-setup} {vdd} {36.1n-setup} 0 36.1n 0 36.2n {vdd} 68.1n {vdd} 68.2n 0)
-VA3 A3_SRC 0 PWL(0 0 4.1n 0 4.2n {vdd} {28.0n-setup} {vdd} {28.1n-setup} 0 {36.0n-setup} 0 {36.1n-setup} {vdd}
-+ 36.1n {vdd} 36.2n 0 60.1n 0 60.2n {vdd} 68.1n {vdd} 68.2n 0)
-VA4 A4_SRC 0 PWL(0 0 4.1n 0 4.2n {vdd} 12.1n {vdd} 12.2n 0 {28.0n-setup} 0 {28.1n-setup} {vdd}
-+ {36.0n-setup} {vdd} {36.1n-setup} 0 36.1n 0 36.2n {vdd} 68.1n {vdd} 68.2n 0)
-VA5 A5_SRC 0 PWL(0 0 4.1n 0 4.2n {vdd} {28.0n-setup} {vdd} {28.1n-setup} 0 {36.0n-setup} 0 {36.1n-setup} {vdd}
-+ 36.1n {vdd} 36.2n 0 60.1n 0 60.2n {vdd} 68.1n {vdd} 68.2n 0)
+* Address read at rise k: 0, 63, 40, 20, 40, 20, 21, 20, 21, 22, -, 63, -, 20, 63, 0.
+* Words 40 and 20 sit on complementary rows 10 and 5 and are applied exactly at the
+* setup time before rises 3 and 4, and A[1:0] moves inside row 5 exactly at the setup
+* time before rises 8 (A0) and 9 (A1 and A0). Every other change comes 0.1 ns after a
+* rise, and the changes at rises 5 and 6 flip A0 inside row 5 while 0 or F is still held.
+VA0 A0_SRC 0 PWL(0 0 4.10n 0 4.20n {vdd} 12.10n {vdd} 12.20n 0 44.10n 0 44.20n {vdd} 52.10n
++ {vdd} 52.20n 0 {68.00n-setup} 0 {68.10n-setup} {vdd} {76.00n-setup} {vdd} {76.10n-setup} 0
++ 76.10n 0 76.20n {vdd} 92.10n {vdd} 92.20n 0 108.10n 0 108.20n {vdd} 116.10n {vdd} 116.20n 0)
+VA1 A1_SRC 0 PWL(0 0 4.10n 0 4.20n {vdd} 12.10n {vdd} 12.20n 0 {76.00n-setup} 0 {76.10n-setup}
++ {vdd} 92.10n {vdd} 92.20n 0 108.10n 0 108.20n {vdd} 116.10n {vdd} 116.20n 0)
+VA2 A2_SRC 0 PWL(0 0 4.10n 0 4.20n {vdd} 12.10n {vdd} 12.20n 0 {28.00n-setup} 0 {28.10n-setup}
++ {vdd} {36.00n-setup} {vdd} {36.10n-setup} 0 36.10n 0 36.20n {vdd} 116.10n {vdd} 116.20n 0)
+VA3 A3_SRC 0 PWL(0 0 4.10n 0 4.20n {vdd} {28.00n-setup} {vdd} {28.10n-setup} 0 {36.00n-setup} 0
++ {36.10n-setup} {vdd} 36.10n {vdd} 36.20n 0 76.10n 0 76.20n {vdd} 92.10n {vdd} 92.20n 0 108.10n
++ 0 108.20n {vdd} 116.10n {vdd} 116.20n 0)
+VA4 A4_SRC 0 PWL(0 0 4.10n 0 4.20n {vdd} 12.10n {vdd} 12.20n 0 {28.00n-setup} 0 {28.10n-setup}
++ {vdd} {36.00n-setup} {vdd} {36.10n-setup} 0 36.10n 0 36.20n {vdd} 116.10n {vdd} 116.20n 0)
+VA5 A5_SRC 0 PWL(0 0 4.10n 0 4.20n {vdd} {28.00n-setup} {vdd} {28.10n-setup} 0 {36.00n-setup} 0
++ {36.10n-setup} {vdd} 36.10n {vdd} 36.20n 0 76.10n 0 76.20n {vdd} 92.10n {vdd} 92.20n 0 108.10n
++ 0 108.20n {vdd} 116.10n {vdd} 116.20n 0)
 RA0 A0_SRC A0 1k
 RA1 A1_SRC A1 1k
 RA2 A2_SRC A2 1k
@@ -53,10 +58,16 @@ RA3 A3_SRC A3 1k
 RA4 A4_SRC A4 1k
 RA5 A5_SRC A5 1k
 
-* enable high, margin mode from rise 8
-VEN EN_SRC 0 {vdd}
+* Enable falls exactly at the setup time before rise 10 and rises 0.1 ns after it, so
+* cycle 10 stays idle. It falls again 0.1 ns after rise 11, which still reads, and rises
+* exactly at the setup time before rise 13. DOUT must hold its word through the idle
+* cycles 10 and 12.
+VEN EN_SRC 0 PWL(0 {vdd} {84.00n-setup} {vdd} {84.10n-setup} 0 84.10n 0 84.20n {vdd}
++ 92.10n {vdd} 92.20n 0 {108.00n-setup} 0 {108.10n-setup} {vdd})
 REN EN_SRC EN 1k
-VTM TM_SRC 0 PWL(0 0 60.1n 0 60.2n {vdd})
+
+* margin mode from rise 14
+VTM TM_SRC 0 PWL(0 0 108.10n 0 108.20n {vdd})
 RTM TM_SRC TM_MARGIN 1k
 
 * self-test inputs idle
@@ -83,16 +94,17 @@ CD3 DOUT3 0 20f
 save v(CLK) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(VDD)
 + v(xcore.xpath.lclk) v(xcore.xpath.wlen) v(xcore.xpath.pclk) v(xcore.xpath.xinput.latn)
 + v(xcore.xpath.wl15) v(xcore.xpath.sn1) v(xcore.xpath.so1)
-tran 20p 84n
+tran 20p 132.2n
 
 let vsup = v(VDD)[0]
 let vhalf = vsup/2
 let vhigh = 0.7*vsup
 let vlow = 0.3*vsup
 
-* access of each bit, 0 to F after word 0 (rise 1) and after the setup case (rise 4)
+* access of each bit, 0 to F, at rises 1 (after word 0), 4 (setup case), 6, 8 (A0 at
+* the setup time) and 11 (after an idle cycle)
 let access_ns = 0
-foreach start 11.9n 35.9n
+foreach start 11.9n 35.9n 51.9n 67.9n 91.9n
   foreach bit 0 1 2 3
     let delay = 1e3
     meas tran delay TRIG v(CLK) VAL=$&vhalf RISE=1 TD=$start TARG v(DOUT$bit) VAL=$&vhalf RISE=1 TD=$start
@@ -102,11 +114,11 @@ foreach start 11.9n 35.9n
   end
 end
 
-* access in margin mode, 0 to F at rise 8
+* access in margin mode, 0 to F at rise 14
 let access_margin_ns = 0
 foreach bit 0 1 2 3
   let delay = 1e3
-  meas tran delay TRIG v(CLK) VAL=$&vhalf RISE=1 TD=67.9n TARG v(DOUT$bit) VAL=$&vhalf RISE=1 TD=67.9n
+  meas tran delay TRIG v(CLK) VAL=$&vhalf RISE=1 TD=115.9n TARG v(DOUT$bit) VAL=$&vhalf RISE=1 TD=115.9n
   if delay*1e9 > access_margin_ns
     let access_margin_ns = delay*1e9
   end
@@ -148,11 +160,12 @@ let skew_wlen_ns = (f_wlen - f_lclk)*1e9
 let skew_precharge_ns = (f_pclk - f_wlen)*1e9
 let skew_latch_open_ns = (f_latch - f_wlen)*1e9
 
-* DOUT at each falling edge and 0.2 ns before the next rise, rises 1 to 9
-compose expected values 1 1 0 1 0 1 0 1 0
+* DOUT at each falling edge and 0.2 ns before the next rise, rises 1 to 15
+* Cycles 10 and 12 are idle, so DOUT holds the word of rises 9 and 11 through them.
+compose expected values 1 1 0 1 0 1 0 1 0 0 1 1 0 1 0
 let check_errors = 0
 let cycle = 0
-while cycle < 9
+while cycle < 15
   let t_fall = 16.05e-9 + 8e-9*cycle
   let t_late = 19.85e-9 + 8e-9*cycle
   let want = expected[cycle]

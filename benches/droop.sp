@@ -90,23 +90,29 @@ tran 20p 15n
 let vsup = v(VDD)[0]
 let vhalf = vsup/2
 
-* bitline fall from its highest level in evaluation to its level 10 ns after the rise
-* The precharge clock and the wordline couple the bitline above VDD at the rise, so
-* the highest level is taken as the start. This counts the settling of that step as
-* droop too, which errs on the safe side.
+* bitline fall from its precharged level just before the rise to its level 10 ns later
+* The precharge clock couples the bitline above VDD at the rise, and that step is
+* printed as its own figure, so it can neither hide a missing keeper nor count as droop.
 let t_rise = 1
 meas tran t_rise WHEN v(CLK)=$&vhalf RISE=1
+let t_before = t_rise - 0.1e-9
 let t_end = t_rise + 10e-9
 let start = 1e3
 let finish = -1
+let peak = -1
 let start_bare = 1e3
 let finish_bare = -1
-meas tran start MAX v(xcore.bl9) FROM=$&t_rise TO=$&t_end
+let peak_bare = -1
+meas tran start FIND v(xcore.bl9) AT=$&t_before
 meas tran finish FIND v(xcore.bl9) AT=$&t_end
-meas tran start_bare MAX v(NBL9) FROM=$&t_rise TO=$&t_end
+meas tran peak MAX v(xcore.bl9) FROM=$&t_rise TO=$&t_end
+meas tran start_bare FIND v(NBL9) AT=$&t_before
 meas tran finish_bare FIND v(NBL9) AT=$&t_end
+meas tran peak_bare MAX v(NBL9) FROM=$&t_rise TO=$&t_end
 let droop_mv = (start - finish)*1e3
 let droop_nokeeper_mv = (start_bare - finish_bare)*1e3
+let overshoot_mv = (peak - start)*1e3
+let overshoot_nokeeper_mv = (peak_bare - start_bare)*1e3
 
 * read bit still 0 after 10 ns
 let dout_end = vsup
@@ -116,6 +122,8 @@ meas tran dout_bare_end FIND v(DN2) AT=$&t_end
 
 echo "droop_mv = $&droop_mv"
 echo "droop_nokeeper_mv = $&droop_nokeeper_mv"
+echo "overshoot_mv = $&overshoot_mv"
+echo "overshoot_nokeeper_mv = $&overshoot_nokeeper_mv"
 echo "dout_end_v = $&dout_end"
 echo "dout_nokeeper_end_v = $&dout_bare_end"
 .endc

@@ -25,11 +25,15 @@ RTM_HIGH TM_HIGH_SRC TM_HIGH 1k
 VLCLK LCLK_SRC 0 {vdd}
 RLCLK LCLK_SRC LCLK 200
 
+* precharge clock held high, as in evaluation
+VPCLK PCLK_SRC 0 {vdd}
+RPCLK PCLK_SRC PCLK 200
+
 * mission and margin paths
-XSENSE_MISSION SN_MISSION TM_LOW SO_MISSION VDD VSS rom_sense
+XSENSE_MISSION SN_MISSION TM_LOW PCLK SO_MISSION VDD VSS rom_sense
 XLATCH_MISSION SO_MISSION LCLK DOUT_MISSION VDD VSS rom_latch
 CDOUT_MISSION DOUT_MISSION 0 20f
-XSENSE_MARGIN SN_MARGIN TM_HIGH SO_MARGIN VDD VSS rom_sense
+XSENSE_MARGIN SN_MARGIN TM_HIGH PCLK SO_MARGIN VDD VSS rom_sense
 XLATCH_MARGIN SO_MARGIN LCLK DOUT_MARGIN VDD VSS rom_latch
 CDOUT_MARGIN DOUT_MARGIN 0 20f
 

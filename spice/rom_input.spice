@@ -46,9 +46,12 @@ Xlat5 D5 LATN LAT AB5 AT5 VDD VSS rom_tglatch
 
 * effective enable and clock gate
 * The enable latch is clocked from CK, the node that the gate itself uses, so the
-* gated clock can never get a runt pulse.
+* gated clock can never get a runt pulse. Three inverters after the NOR hold a change
+* of EN 0.1 ns after the rise off the latch until it has closed, under mismatch too.
 Xen0 EN BIST_SEL ENN VDD VSS rom_nor2
-Xen1 ENN ENE VDD VSS rom_inv
+Xen1 ENN EH1 VDD VSS rom_inv
+Xen2 EH1 EH2 VDD VSS rom_inv
+Xen3 EH2 ENE VDD VSS rom_inv
 Xenl ENE CKN CK ENL ENLN VDD VSS rom_tglatch
 Xg0 ENL CK GN VDD VSS rom_nand2
 Xg1 GN LCLK VDD VSS rom_inv4
@@ -78,9 +81,11 @@ Xpc1 PN PCLK VDD VSS rom_inv4
 Xwpclk PCLK VSS cparasitic C=15f
 
 * input latch clock
-* The latches close on CK at the rise and open after WLEND at the fall, the last step.
-Xlc0 CK WLEND LATN VDD VSS rom_nor2
-Xlc1 LATN LAT VDD VSS rom_inv
+* The latches close one gate after the CLK pin at the rise, ahead of the clock buffer,
+* because an address changed 0.1 ns after the rise reached them through a latch closed
+* on CK under mismatch at slow, 125 C. They open after WLEND at the fall, the last step.
+Xlc0 CLK WLEND LATN VDD VSS rom_nor2
+Xlc1 LATN LAT VDD VSS rom_inv4
 Xwlat LAT VSS cparasitic C=5f
 
 .ends rom_input

@@ -24,10 +24,10 @@ Xtree2 BL8 BL9 BL10 BL11 S0 S0B S1 S1B PCLK SN2 VDD VSS rom_coltree
 Xtree3 BL12 BL13 BL14 BL15 S0 S0B S1 S1B PCLK SN3 VDD VSS rom_coltree
 
 * sense inverters
-Xsense0 SN0 TM_MARGIN SO0 VDD VSS rom_sense
-Xsense1 SN1 TM_MARGIN SO1 VDD VSS rom_sense
-Xsense2 SN2 TM_MARGIN SO2 VDD VSS rom_sense
-Xsense3 SN3 TM_MARGIN SO3 VDD VSS rom_sense
+Xsense0 SN0 TM_MARGIN PCLK SO0 VDD VSS rom_sense
+Xsense1 SN1 TM_MARGIN PCLK SO1 VDD VSS rom_sense
+Xsense2 SN2 TM_MARGIN PCLK SO2 VDD VSS rom_sense
+Xsense3 SN3 TM_MARGIN PCLK SO3 VDD VSS rom_sense
 
 * output latches
 Xlatch0 SO0 LCLK DOUT0 VDD VSS rom_latch
@@ -35,42 +35,26 @@ Xlatch1 SO1 LCLK DOUT1 VDD VSS rom_latch
 Xlatch2 SO2 LCLK DOUT2 VDD VSS rom_latch
 Xlatch3 SO3 LCLK DOUT3 VDD VSS rom_latch
 
-* array wire estimates
-* Remove this group once the array is drawn and its extraction is simulated.
-* Bitline 5 fF is about 16 cell pitches of Metal2 plus the tree stub, wordline 4 fF
-* is 16 cell pitches of poly and strap, sense node 3 fF is the tree to sense wire.
-Xwbl0 BL0 VSS cparasitic C=5f
-Xwbl1 BL1 VSS cparasitic C=5f
-Xwbl2 BL2 VSS cparasitic C=5f
-Xwbl3 BL3 VSS cparasitic C=5f
-Xwbl4 BL4 VSS cparasitic C=5f
-Xwbl5 BL5 VSS cparasitic C=5f
-Xwbl6 BL6 VSS cparasitic C=5f
-Xwbl7 BL7 VSS cparasitic C=5f
-Xwbl8 BL8 VSS cparasitic C=5f
-Xwbl9 BL9 VSS cparasitic C=5f
-Xwbl10 BL10 VSS cparasitic C=5f
-Xwbl11 BL11 VSS cparasitic C=5f
-Xwbl12 BL12 VSS cparasitic C=5f
-Xwbl13 BL13 VSS cparasitic C=5f
-Xwbl14 BL14 VSS cparasitic C=5f
-Xwbl15 BL15 VSS cparasitic C=5f
-Xwwl0 WL0 VSS cparasitic C=4f
-Xwwl1 WL1 VSS cparasitic C=4f
-Xwwl2 WL2 VSS cparasitic C=4f
-Xwwl3 WL3 VSS cparasitic C=4f
-Xwwl4 WL4 VSS cparasitic C=4f
-Xwwl5 WL5 VSS cparasitic C=4f
-Xwwl6 WL6 VSS cparasitic C=4f
-Xwwl7 WL7 VSS cparasitic C=4f
-Xwwl8 WL8 VSS cparasitic C=4f
-Xwwl9 WL9 VSS cparasitic C=4f
-Xwwl10 WL10 VSS cparasitic C=4f
-Xwwl11 WL11 VSS cparasitic C=4f
-Xwwl12 WL12 VSS cparasitic C=4f
-Xwwl13 WL13 VSS cparasitic C=4f
-Xwwl14 WL14 VSS cparasitic C=4f
-Xwwl15 WL15 VSS cparasitic C=4f
+* wire estimates outside the drawn array
+* The bitlines and wordlines carry the extracted wiring of the array. The Metal2 stub
+* from the array edge to its column tree (1 fF) and the tree to sense wire (3 fF) lie
+* outside it and keep estimates.
+Xwbl0 BL0 VSS cparasitic C=1f
+Xwbl1 BL1 VSS cparasitic C=1f
+Xwbl2 BL2 VSS cparasitic C=1f
+Xwbl3 BL3 VSS cparasitic C=1f
+Xwbl4 BL4 VSS cparasitic C=1f
+Xwbl5 BL5 VSS cparasitic C=1f
+Xwbl6 BL6 VSS cparasitic C=1f
+Xwbl7 BL7 VSS cparasitic C=1f
+Xwbl8 BL8 VSS cparasitic C=1f
+Xwbl9 BL9 VSS cparasitic C=1f
+Xwbl10 BL10 VSS cparasitic C=1f
+Xwbl11 BL11 VSS cparasitic C=1f
+Xwbl12 BL12 VSS cparasitic C=1f
+Xwbl13 BL13 VSS cparasitic C=1f
+Xwbl14 BL14 VSS cparasitic C=1f
+Xwbl15 BL15 VSS cparasitic C=1f
 Xwsn0 SN0 VSS cparasitic C=3f
 Xwsn1 SN1 VSS cparasitic C=3f
 Xwsn2 SN2 VSS cparasitic C=3f

@@ -13,7 +13,7 @@ REPO_ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GENERATOR_PATH = os.path.join(REPO_ROOT, "rom", "serom_gen.py")
 CASES = os.path.join(REPO_ROOT, "tests", "cases")
 DEFAULT_CONTENT = os.path.join(REPO_ROOT, "content", "serom.hex")
-OUTPUT_NAMES = ("rom_array.spice", "serom_expected.svh", "expected.txt")
+OUTPUT_NAMES = ("rom_array.spice", "rom_array.tcl", "serom_expected.svh", "expected.txt")
 
 spec = importlib.util.spec_from_file_location("serom_gen", GENERATOR_PATH)
 serom_gen = importlib.util.module_from_spec(spec)
@@ -373,6 +373,103 @@ def test_random_content_netlists_place_every_cell():
     for _ in range(20):
         words = [generator.randrange(16) for _ in range(64)]
         check_netlist(serom_gen.array_netlist(words, "test"), words)
+
+
+# Array layout script
+
+def parse_layout(text):
+    shapes, pins = [], []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == ["rect"]:
+            layer, *box = fields[1:]
+            shapes.append((layer, tuple(round(float(value) * 1000) for value in box)))
+        elif fields[:1] == ["pin"]:
+            name, layer, *box = fields[1:]
+            pins.append((name, layer, tuple(round(float(value) * 1000) for value in box)))
+    return shapes, pins
+
+
+def drawn_cells(text):
+    # A cell is a 0.30 um wide diffusion under exactly one bitline, crossed by exactly one wordline
+    shapes, pins = parse_layout(text)
+    wordlines = {int(name[2:]): (box[1] + box[3]) / 2 for name, _, box in pins if name.startswith("WL")}
+    bitlines = {int(name[2:]): (box[0] + box[2]) / 2 for name, _, box in pins if name.startswith("BL")}
+    cells = []
+    for layer, (x1, y1, x2, y2) in shapes:
+        if layer != "ndiff" or x2 - x1 != 300:
+            continue
+        rows = [row for row, y in wordlines.items() if y1 < y < y2]
+        columns = [column for column, x in bitlines.items() if x1 < x < x2]
+        assert len(rows) == 1 and len(columns) == 1, f"cell box {(x1, y1, x2, y2)} is under {rows} and {columns}"
+        cells.append((rows[0], columns[0]))
+    return cells
+
+
+def check_layout(text, words):
+    cells = drawn_cells(text)
+    assert len(cells) == len(set(cells)), "a cell is drawn twice"
+    assert set(cells) == expected_cells(words)
+
+
+def test_committed_layout_draws_one_cell_per_stored_one():
+    with open(os.path.join(REPO_ROOT, "rom", "rom_array.tcl"), encoding="ascii") as handle:
+        text = handle.read()
+    print(f"{len(drawn_cells(text))} cells drawn in the committed script")
+    check_layout(text, default_words())
+
+
+def test_random_content_layout_draws_every_cell():
+    generator = random.Random(11)
+    words = [generator.randrange(16) for _ in range(64)]
+    check_layout(serom_gen.array_layout(words, "test"), words)
+
+
+@pytest.mark.parametrize("address, bit", [(0, 0), (3, 3), (57, 1), (60, 0), (63, 3)])
+def test_layout_draws_a_single_one_in_its_place(address, bit):
+    words = single_one(address, 1 << bit)
+    assert drawn_cells(serom_gen.array_layout(words, "test")) == [serom_gen.cell_position(address, bit)]
+
+
+def test_layout_of_empty_content_draws_no_cell():
+    assert drawn_cells(serom_gen.array_layout([0] * 64, "test")) == []
+
+
+def test_every_drawn_cell_has_a_bitline_via_on_its_drain():
+    words = default_words()
+    shapes, _ = parse_layout(serom_gen.array_layout(words, "test"))
+    vias = [box for layer, box in shapes if layer == "via1"]
+    for layer, (x1, y1, x2, y2) in shapes:
+        if layer == "ndiff" and x2 - x1 == 300:
+            assert any(x1 < vx1 and vx2 < x2 and y1 < vy1 and vy2 < y2 for vx1, vy1, vx2, vy2 in vias), \
+                f"no via on the cell box {(x1, y1, x2, y2)}"
+
+
+def test_layout_ports_follow_the_schematic_order():
+    with open(os.path.join(REPO_ROOT, "rom", "rom_array.spice"), encoding="ascii") as handle:
+        ports, _ = parse_netlist(handle.read())
+    _, pins = parse_layout(serom_gen.array_layout(default_words(), "test"))
+    assert [name for name, _, _ in pins] == ports
+    assert all(layer in ("metal1", "metal2") for _, layer, _ in pins)
+
+
+def test_every_bitline_is_drawn_alike():
+    # Equal Metal2 lines at one pitch, with a dummy line outside each edge column
+    shapes, pins = parse_layout(serom_gen.array_layout(default_words(), "test"))
+    lines = sorted(box for layer, box in shapes if layer == "metal2")
+    assert len(lines) == 18
+    assert len({(x2 - x1, y1, y2) for x1, y1, x2, y2 in lines}) == 1
+    assert len({right[0] - left[0] for left, right in zip(lines, lines[1:])}) == 1
+    centres = [(x1 + x2) / 2 for x1, _, x2, _ in lines]
+    bitlines = [(box[0] + box[2]) / 2 for name, _, box in pins if name.startswith("BL")]
+    assert bitlines == centres[1:-1]
+
+
+def test_refused_content_writes_no_layout(tmp_path):
+    folder = tmp_path / "rom"
+    result = run_generator(os.path.join(CASES, "bad_char_G.hex"), "--out", str(folder))
+    assert result.returncode == 2
+    assert not (folder / "rom_array.tcl").exists()
 
 
 # SystemVerilog include

@@ -8,8 +8,10 @@ T {sense inverter with feedback and margin switch} -160 -330 0 0 0.4 0.4 {}
 T {TM_MARGIN high turns MS off, so PU is fed through the follower MD and the trip point falls} -160 -300 0 0 0.25 0.25 {}
 T {MR closes once SO is high, so margin mode has hysteresis and its trip is taken with SN falling} -160 -280 0 0 0.25 0.25 {}
 T {SN sees the same load in both modes} -160 -260 0 0 0.25 0.25 {}
+T {MPC returns PU to VDD in every precharge phase, so a margin read starts from the same state after a 0 or a 1} -160 -240 0 0 0.25 0.25 {}
 C {iopin.sym} 700 -100 0 0 {name=p1 lab=SN}
 C {ipin.sym} -400 -60 0 0 {name=p2 lab=TM_MARGIN}
+C {ipin.sym} -400 -20 0 0 {name=p6 lab=PCLK}
 C {opin.sym} 700 -20 0 0 {name=p3 lab=SO}
 C {iopin.sym} 700 20 0 0 {name=p4 lab=VDD}
 C {iopin.sym} 700 60 0 0 {name=p5 lab=VSS}
@@ -73,3 +75,9 @@ C {lab_pin.sym} -20 1340 0 0 {name=l38 lab=SO}
 C {lab_pin.sym} 20 1370 0 0 {name=l39 lab=SN}
 C {lab_pin.sym} 20 1340 0 0 {name=l40 lab=VDD}
 T {minimum size keeps the extra load on SO small} 120 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l41 lab=VDD}
+C {lab_pin.sym} -20 1500 0 0 {name=l42 lab=PCLK}
+C {lab_pin.sym} 20 1530 0 0 {name=l43 lab=PU}
+C {lab_pin.sym} 20 1500 0 0 {name=l44 lab=VDD}
+T {without it PU floats above VDD after a read of 1, because SN bootstraps it through MP at precharge} 120 1480 0 0 0.2 0.2 {}

@@ -6,6 +6,7 @@ Each output bit has one rom_sense and one rom_latch. The sense inverter turns th
 |---|---|---|---|
 | rom_sense | SN | inout | sense node from rom_coltree, driven back by the feedback PMOS |
 | rom_sense | TM_MARGIN | input | high selects margin mode, quasi-static |
+| rom_sense | PCLK | input | precharge clock, low while the bitlines precharge |
 | rom_sense | SO | output | sense output, high when SN has fallen |
 | rom_sense | VDD, VSS | supply | |
 | rom_latch | D | input | SO of the same bit |
@@ -32,6 +33,8 @@ With TM_MARGIN high, MS is off and PU is fed through MD, an NMOS follower with a
 
 MD alone leaves SO short of the rail, so a small inverter makes SOB from SO and a 1u PMOS (MR, gate SOB) shorts PU to VDD once SO is high. This positive feedback gives margin mode about 160 to 310 mV of hysteresis. Its trip point is therefore defined with SN falling, as in a read, and the trip bench sweeps SN downward. A rising sweep in margin mode shows nearly the mission trip.
 
+MPC, a 0.3u PMOS gated by PCLK, ties PU to VDD in every precharge phase. Without it PU floated in margin mode and a read of 1 left it above VDD, because the rising SN bootstraps it through the gate of MP, so the next margin read depended on the word before (see the note on the margin read). MPC is off in evaluation and in the trip bench, which holds PCLK high.
+
 Margin reads are slower than mission reads, most of all at slow and -40 C (see the delay table). You should allow for this when the tester runs margin reads at a low temperature.
 
 ## Output latch
@@ -42,7 +45,7 @@ A standalone transient (latch alone, D through 1 kohm, LCLK through 200 ohm, 100
 
 ## Trip bench
 
-The trip bench (benches/trip.sp) sweeps one source into SN of two sense cells through 1 kohm each, one with TM_MARGIN low and one with it high, both through 1 kohm. Each SO is loaded by a rom_latch held transparent and 20 fF on DOUT. The trip point is where SO crosses SN (Vout = Vin) in both modes, read on the node itself. Every measure is preset to a failing value, so a sweep that finds no crossing prints a negative trip_ratio and trip_mv and a negative margin_gap_mv.
+The trip bench (benches/trip.sp) sweeps one source into SN of two sense cells through 1 kohm each, one with TM_MARGIN low and one with it high, both through 1 kohm. Each SO is loaded by a rom_latch held transparent and 20 fF on DOUT, and PCLK is held high through 200 ohm, as in evaluation. The trip point is where SO crosses SN (Vout = Vin) in both modes, read on the node itself. Every measure is preset to a failing value, so a sweep that finds no crossing prints a negative trip_ratio and trip_mv and a negative margin_gap_mv.
 
 | Figure | Meaning |
 |---|---|

@@ -1,0 +1,103 @@
+# Drawn array (rom_array)
+
+rom_array is the 16 by 16 cell array with its precharge row, drawn in Magic by rom/rom_array.tcl. The script is written by rom/serom_gen.py from the same content file as rom/rom_array.spice, so the drawn cells and the schematic always come from the same words. You build the layout with
+
+    make layout
+
+which runs Magic in batch on the committed script with the kit's magicrc and writes build/layout/rom_array.mag and build/layout/rom_array.gds. `make layout_png` redraws doc/plots/rom_array_layout.png from the GDS.
+
+![rom_array layout](../plots/rom_array_layout.png)
+
+## The drawing
+
+Wordlines run across in poly and bitlines run up in Metal2, with column c at 1.34 um + 0.71 um c from the left edge. Each pair of rows is mirrored about a horizontal N+ ground diffusion, which has a contact at every column under its VSS strap in Metal1. A cell is a 0.30 um wide diffusion from that ground diffusion across its wordline to a drain contact, and the transistor forms where the wordline crosses it. Rows 2k-1 and 2k share their drain contacts, and a drain contact with its Metal1 pad and Via1 is drawn only where at least one of its two cells exists. An empty cell has no diffusion under its gate.
+
+| Pitch or size | Value | Set by |
+|---|---|---|
+| column pitch | 0.71 um | precharge actives of 0.50 um at the 0.21 um active space (Act.b) |
+| row pitch | 0.57 um (1.14 um a pair) | contact 0.16 um, 0.14 um to the gate, gate 0.13 um, 0.14 um to the next contact |
+| cell | W 0.30 um, L 0.13 um | the schematic |
+| precharge PMOS | W 0.50 um, L 0.13 um | the schematic |
+| bitline | Metal2, 0.20 um wide, 0.51 um space | Via1 and M2.a |
+| ground and tie straps | Metal1, 0.26 um | contact enclosure on all sides |
+| drain pad | Metal1, 0.31 um square | 0.09 um2 minimum Metal1 area (M1.d) |
+
+The contact sits 0.14 um from the next gate rather than at the 0.11 um minimum (Cnt.f). Wherever a cell is left out, the diffusion of a drain contact or of the ground diffusion then ends 0.07 um short of the wordline, which is the GatPoly to Activ space (Gat.d). Note that Magic's via1 area must be drawn 0.20 um wide, because its GDS output places a 0.19 um cut 5 nm inside the drawn area and writes no cut into a smaller one. A 0.19 um via1 box was tried once, and its GDS held Metal1 and Metal2 but no Via1.
+
+The precharge row sits above the array in an N-well. Its 16 PMOS share a VDD diffusion, their drains go up to the bitlines through the same pad and via as the cells, and their gates are one PCLK poly line contacted at the left edge. An N+ well tie runs above the VDD diffusion, and one Metal1 strap covers both.
+
+| Element | Purpose |
+|---|---|
+| grounded Metal2 line outside BL0 and outside BL15 | the edge bitlines see a neighbour at the same spacing as the inner ones, and its Via1 at every ground strap also joins the VSS straps |
+| dummy gate lines below row 0 and above row 15, tied to VSS | WL0 and WL15 see a poly neighbour at the same spacing as the inner wordlines |
+| ground diffusion, contacts and straps carried out to the dummy columns | the edge cells see the same diffusion on both sides |
+| P+ substrate tie below the array and between the array and the N-well | ties the substrate, and with it the body of every cell, to VSS within 5.0 um of every N+ diffusion (LU.b allows 20 um) |
+| N+ well tie above the precharge sources | biases the N-well at VDD |
+
+VSS is the only net that taps the substrate. Every bitline has the same Metal2 line from the bottom edge to its precharge drain, with neighbours at the same spacing, so the four bitlines of an output bit differ only in their own cells.
+
+| Port | Layer | Where |
+|---|---|---|
+| WL0 to WL15 | Metal1 | pads at the left edge, on the wordline contacts |
+| BL0 to BL15 | Metal2 | bottom end of each bitline |
+| PCLK | Metal1 | pad at the left edge, on the precharge gate contact |
+| VDD | Metal1 | strap over the precharge sources and well tie |
+| VSS | Metal1 | strap over the lower substrate tie |
+
+The ports are made in the order of the schematic's subcircuit, and the extraction keeps the schematic's net names, so the core benches can simulate the extraction in place of rom/rom_array.spice.
+
+## Sign-off results
+
+These figures come from `signoff run signoff/serom_array.toml` on the default content, which took 19 s of wall time with `-j 2`, the planted fault included.
+
+| Check or figure | Result |
+|---|---|
+| DRC, the kit's KLayout deck | no violation (density and antenna rules not run) |
+| LVS, Magic and netgen | 159 devices (143 cells, 16 precharge) and 35 ports match |
+| rom_array.area_um2 | 168.05 um2 (13.16 by 12.77 um) |
+| rom_array.wiring_fF | 53.69 fF, capacitance only |
+| droop_array (array.droop_mv), fast, 1.32 V, 125 C | 4.82 mV, limit 100 mV |
+| array.overshoot_mv | 32.3 mV |
+| array.dip_mv | 347.6 mV |
+
+The array bench drives PCLK through 200 ohm and every wordline through 1 kohm, with 100 ps edges, and loads every bitline with its rom_keeper. WL10 rises 0.15 ns after PCLK, so BL9 (no cell in row 10) holds against the leakage of its fifteen off cells while BL8 and BL10 fall. Droop is the fall of BL9 from its level 0.1 ns before the 50% point of PCLK to its level 10 ns after it. The bench prints 1000 mV instead when BL9 was not precharged to 90% of VDD or when either neighbour is still above VDD/2 at the end.
+
+## Bitline capacitance
+
+The extracted wiring capacitance of a bitline is 2.97 to 3.55 fF, and about 2.4 fF of it is coupling to the two neighbouring lines. The total small-signal capacitance of a bitline was read once from an AC run of the extraction at tt, 1.2 V and 27 C, with every bitline held at VDD, PCLK high and the wordlines low. It contains the wiring, the drain junctions and the gate overlaps, but no keeper or column tree.
+
+| Bitline | Cells | Drain contacts | Wiring | Total |
+|---|---|---|---|---|
+| BL0 | 8 | 6 | 3.12 fF | 5.22 fF |
+| BL3 | 8 | 5 | 3.08 fF | 5.09 fF |
+| BL7 | 16 | 9 | 3.55 fF | 7.09 fF |
+| BL9 | 15 | 9 | 3.55 fF | 6.95 fF |
+| BL15 | 8 | 5 | 2.97 fF | 4.98 fF |
+
+The spread follows each bitline's own cells. BL15 is 2% below BL3, which has the same number of cells and drain contacts, because the grounded dummy line beside it carries no drain pads.
+
+## Coupling dip on a held bitline
+
+Because a third of a bitline's capacitance is coupling to its neighbours, BL9 dips 348 mV (26% of VDD) below its precharged level while BL8 and BL10 fall, with only the keeper as its load. The keeper restores it within the 10 ns, so the droop figure is not affected. In the core, the column tree adds the sense node to the selected bitline and the feedback PMOS holds it, so the dip there is expected to be smaller. The access and read benches on the extracted array must show that the lone 0 of word 41 still reads correctly. If it does not, grounded Metal2 shields between the bitlines need a column pitch of 0.82 um.
+
+## Planted layout fault
+
+tests/faults/contact_gate_space.patch makes the layout writer space contacts from the next gate by the 0.11 um minimum instead of 0.14 um, which also shrinks the row pitch. A whole run of the configuration reports it through DRC with 253 Gat.d violations, where diffusion edges now lie 0.04 um from a gate line.
+
+## Failures met and their fixes
+
+### Upper dummy gate on WL15
+
+The first version of the writer placed the upper dummy gate line two row pitches below the upper substrate tie, which is exactly on WL15. The two poly lines would have merged and tied WL15 to VSS. It was seen in the coordinates of the written script before Magic ran. The dummy gate now sits one gate offset below the upper tie.
+
+### A bitline stuck low passed the droop row
+
+A known-answer check of the bench's measure block, with a stand-in array whose BL9 sat at 0 V, gave a droop of 0 mV, which meets the row. The bench now prints 1000 mV when BL9 is below 90% of VDD just before evaluation. The same check gave exactly the planted 40 mV droop, 40 mV overshoot and 220 mV dip, and 1000 mV when the neighbours did not fall. The check was run by hand and is not among the pytest tests.
+
+### Layout target taken as up to date
+
+The tree has a layout/ folder, so make would have treated a plain `layout` target as an existing, up-to-date file. The target is declared phony. This was seen before it caused a stale build.
+
+### Stale cell loaded by Magic
+
+Magic loads an existing rom_array.mag from its working folder when the script opens the cell, and it would then paint the new drawing over the old one. The Makefile removes the old .mag and GDS before Magic runs. A Tcl error in the script stops Magic with a non-zero exit, so make fails instead of saving a partial cell.

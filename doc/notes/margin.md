@@ -1,0 +1,49 @@
+# Margin read
+
+In a margin read TM_MARGIN is high, the sense trip point is about 160 mV lower, and a cell must pull its bitline further before the held DOUT shows its 1. The tester runs it at 1.08 V and 125 C with a CLK high time of 1.9 ns and strobes the held DOUT between 1.0 ns after the CLK fall and 0.2 ns before the next rise. This note records how that procedure was set and the failures met on the way.
+
+## Held DOUT, not the sample at the CLK fall
+
+The first margin deck counted DOUT at the CLK pin's falling edge. The output latch holds only at the LCLK fall, 0.22 to 0.35 ns later at 1.08 V and 125 C, so a slow 1 could be wrong at the sampled instant and right in the held value that a tester reads. The margin decks (benches/margin.sp and benches/margin_short.sp, written by benches/read_gen.py) now sample the held DOUT only, 1.0 ns after the fall and 0.2 ns before the next rise. The mission read deck keeps its check at the fall, which is stricter.
+
+## Margin read after a 1
+
+In margin mode the pull-up node PU of rom_sense is fed only by the follower MD and by MR once SO is high. After a read of 1 the rising SN bootstrapped PU above VDD through the gate of MP at precharge, so the next margin read started from a higher pull-up and its trip moved up. A read that followed a 1 then screened less than one that followed a 0.
+
+The fix is MPC, a 0.3u PMOS gated by PCLK, which ties PU to VDD in every precharge phase. Every margin read now starts from the same PU. The short margin deck reads word 63 after word 0 (all zeros), after word 62 (all ones) and after word 0 again, and a planted weak cell on word 63 fails all three reads at each corner that rejects it (see below), so the answer no longer depends on the word read before. MPC is off in evaluation, so the DC trip bench, which holds PCLK high, shows the same trip points as before.
+
+A smaller history effect is left in the column tree. The middle nodes of the tree precharge only to VDD less a threshold through the pass that is selected at the time, so their level depends on the previous address. The weak cell's SO came 20 to 70 ps earlier after word 62 than after word 0. The screen's guard band covers this, and the margin decks read every word after a 1 and after a 0 on each bit so that both cases are run.
+
+## Every word after a 1 and after a 0
+
+Reading in address order and then in the mission deck's order (0, 63, 1, 62, ...) still left 128 of the 512 cases (word, bit, previous value) unread with the default content. benches/read_gen.py therefore builds the margin order as the 64 words in address order followed by the reads that cover the most missing cases, one at a time, until every word has been read after a word with a 1 and after one with a 0 on each bit. The default content needs 166 reads. A two-step lookahead gave 161, which did not justify the longer code.
+
+## CLK high time
+
+The high time is set from the held DOUT of the healthy array at slow, 1.08 V, 125 C, which is the slowest process at the tester's condition. Word 63, bit 1 is the slowest read, because row 15 holds all ones (the heaviest wordline) and column 7 has a cell in every row (the heaviest bitline).
+
+| CLK high time | Healthy array, short margin deck at slow, 1.08 V, 125 C, extracted array |
+|---|---|
+| 1.5 ns | 4 wrong words |
+| 1.6 ns | none |
+| 1.7 ns | none |
+
+The margin read uses 1.6 ns plus a 0.3 ns guard band, 1.9 ns. Each row above is `signoff sim CONFIG margin_short --corner slow` on a deck written by `python3 benches/read_gen.py content/serom.hex --short --high H`, with a private configuration equal to signoff/serom.toml but with the corner at 125 C, on the extracted array of the committed layout.
+
+A first value of 2.1 ns came from the same search on the schematic with estimated wire loads (1.7 ns failed, 1.8 ns passed). The extracted bitlines are lighter, so the search was repeated on the extraction and the guard band kept at 0.3 ns.
+
+At 1.9 ns a fixed-seed mismatch run of the short margin deck at slow, 1.08 V, 125 C (10 samples, `--samples 10`) read every word right in every sample.
+
+## Weak cell
+
+The planted weak cell (tests/faults/weak_cell.patch) stands for a cell whose drive is far below its neighbours'. Once the core benches simulated the extracted array, a patch of the schematic netlist no longer reached the simulation, so the weak cell is now drawn. The patch removes the cell of word 63, bit 1 from the array and draws it beside the array with a long channel, its gate on WL15 and its drain on BL7 through Metal3.
+
+| Weak cell | Mission access, slow, 1.08 V, 125 C | Short margin deck, 1.9 ns |
+|---|---|---|
+| 0.15 um wide cell drawn in place | not run | no wrong word at any corner |
+| 1.30 um channel beside the array | 2.881 ns | 3 wrong words at tt, slow, sf and fs, none at fast |
+| 2.00 um channel beside the array (the planted fault) | 3.635 ns | 3 wrong words at every corner |
+
+A cell of half the width read only about 70 ps later than a healthy one, because the wordline rise and the tree take much of the read, so it was not a useful test of the screen. The 1.30 um channel, which the schematic fault used, reads in 2.881 ns on the extracted array and meets the 3.0 ns access, so the screen rejects it while the mission rows would pass it. The planted fault uses 2.00 um, which misses 3.0 ns in mission mode, so both the access row and the short margin row must reject it. At fast the 1.30 um cell reads inside the margin window, as any fixed high time set for the slowest process allows, and such a part still meets its access time in the field.
+
+The access figures are from `signoff sim CONFIG access --corner slow` with the patched layout; the margin figures from the short margin deck at 1.9 ns at each corner at 1.08 V and 125 C.
