@@ -77,6 +77,10 @@ Xbuffer_a4 BIST_A4 address4 VDD VSS sg13g2_buf_1
 Xbuffer_a5 BIST_A5 address5 VDD VSS sg13g2_buf_1
 Xbuffer_sel BIST_SEL select VDD VSS sg13g2_buf_1
 
+* The figure is the signature, not an edge time, so the relative tolerance is 1e-3,
+* which runs this long deck faster.
+.options method=gear reltol=1e-3 rshunt=1e12
+
 .control
 set num_threads=1
 save v(VDD) v(bist_done) v(bist_pass) v(sig15) v(sig14) v(sig13) v(sig12) v(sig11) v(sig10) v(sig9) v(sig8)

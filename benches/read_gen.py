@@ -190,7 +190,9 @@ def deck(words, content_name, kind="read", high_ns=None):
     lines += [f"CD{bit} DOUT{bit} 0 20f" for bit in range(4)]
     lines += [
         "",
-        ".options method=gear reltol=1e-4 rshunt=1e12",
+        "* The figures here are words, power and the signature, not edge times, so the",
+        "* relative tolerance is 1e-3, which runs these long decks about 2.5 times faster.",
+        ".options method=gear reltol=1e-3 rshunt=1e12",
         "",
         ".control",
         "save v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(VDD)" + ("" if margin else " i(VDD)"),

@@ -29,9 +29,9 @@ VSN SN 0 0
 VTM0 TM0 0 0
 VTM1 TM1 0 1.2
 VLCLK LCLK 0 1.2
-XS0 SN TM0 SO0 VDD VSS rom_sense
+XS0 SN TM0 VDD SO0 VDD VSS rom_sense
 XL0 SO0 LCLK D0 VDD VSS rom_latch
-XS1 SN TM1 SO1 VDD VSS rom_sense
+XS1 SN TM1 VDD SO1 VDD VSS rom_sense
 XL1 SO1 LCLK D1 VDD VSS rom_latch
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
@@ -90,7 +90,7 @@ def access_bars():
     axes.axhline(2.0, color="orange", linewidth=1, linestyle="--", label="stretch 2.0 ns")
     axes.set_xticks(positions, corners)
     axes.set_ylabel("CLK rise to DOUT (ns)")
-    axes.set_title("Access time, mission mode (schematic)")
+    axes.set_title("Access time, mission mode (extracted array)")
     axes.legend(fontsize=8)
     figure.tight_layout()
     target = os.path.join(PLOTS, "access_corners.png")
