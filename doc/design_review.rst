@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of serom was reviewed against the specification before design work started, by working concrete cases through it at the worst corner. Each finding below changed the plan. The table gives the failing case, the fix, and the test or run that covers it with the figure that run gave. Unless a row says otherwise, the figures come from ``signoff run signoff/serom.toml`` inside ``bash .ci/run`` on a clean clone of commit 8c7768e, on the schematic netlists with estimated wire capacitance.
+The plan of serom was reviewed against the specification before design work started, by working concrete cases through it at the worst corner. Each finding below changed the plan. The table gives the failing case, the fix, and the test or run that covers it with the figure that run gave. Unless a row says otherwise, the figures come from ``signoff run signoff/serom.toml`` on commit a923cab, with the leaf cells simulated from their schematics and the drawn array from its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan of serom was reviewed against the specification before design work star
      - high
      - A[1:0] changes 0.1 ns after the rise while a 0 is read beside an F in the same row. If the input latches open before the output latch holds, the sense node shares charge with a discharged bitline and 1111 is held until the next rise.
      - At the fall, LCLK falls first, then WLEN, then precharge starts and the input latches open, each a few gate delays after the one before. The enable latch is clocked from the clock gate's own node.
-     - access bench, address changed 0.1 ns after rises 5 and 6 inside row 5 with DOUT checked at the fall and 0.2 ns before the next rise: access_checks 0 at all ten corner and temperature runs. Smallest skews (fast, -40 C): LCLK to WLEN 0.146 ns, WLEN to precharge 0.156 ns, WLEN to input latches open 0.102 ns. The read bench also changes every address 0.1 ns after the rise: 0 errors at every corner.
+     - access bench, address changed 0.1 ns after rises 5 and 6 inside row 5 with DOUT checked at the fall and 0.2 ns before the next rise: access_checks 0 at all ten corner and temperature runs. Smallest skews (fast, -40 C): LCLK to WLEN 0.146 ns, WLEN to precharge 0.155 ns, WLEN to input latches open 0.116 ns. The read bench also changes every address 0.1 ns after the rise: 0 errors at every corner.
    * - R2 self-test needs EN
      - high
      - With EN parked low the clock gate keeps the array idle, the MISR compacts one stale word 64 times and BIST_PASS is 0 on a good part.
@@ -26,17 +26,17 @@ The plan of serom was reviewed against the specification before design work star
      - high
      - At ss, 1.08 V, -40 C the sense inverter trips near weak inversion, so a parallel pull-down leg gives 46 to 68 mV, and its gate loads SN.
      - The margin mechanism lowers the pull-up's source through a long-channel NMOS follower that only margin mode switches in. SN sees the same devices in both modes.
-     - trip bench, run at slow and fs first: margin_gap_mv 161.6 (slow), 181.7 (fs), 224.3 (sf), 229.0 (tt), 334.5 (fast).
+     - trip bench, run at slow and fs first: margin_gap_mv 161.6 (slow), 181.7 (fs), 224.3 (sf), 229.0 (tt), 334.5 (fast). Under fixed-seed mismatch (50 samples each, trip_margin_mismatch): at least 145.8 mV at slow and 166.5 mV at fs.
    * - R4 setup against WLEN
      - high
      - An address that meets the setup settles on the predecode lines after WLEN would have fired, so the old row's wordline pulls its bitlines and a 0 reads as 1.
      - WLEN rises six gates after LCLK, after the slowest predecode path has settled for an address that met the setup.
-     - access bench, words 40 and 20 (rows 10 and 5, complementary) applied exactly 0.5 ns before the rise, both ways: no wrong sample at any corner or temperature. The setup sweep from 0.1 to 1.0 ns is not built yet (pending).
+     - access bench, words 40 and 20 (rows 10 and 5, complementary) applied exactly 0.5 ns before the rise, both ways, and A[1:0] moved inside row 5 at the same setup: no wrong sample at any corner or temperature. The setup sweep from 0.1 to 1.0 ns is not built yet (pending).
    * - R5 access at ss 125 C
      - medium
      - NMOS drive at ss 125 C is well below ss -40 C, so the 2.0 ns stretch row is at risk.
      - The access budget is made for ss, 1.08 V, 125 C, and SN carries no margin load.
-     - access bench at slow with 125 C: 1.944 ns (CLK to WLEN 0.800, wordline 0.199, bitline to SN trip 0.554, sense 0.129, latch and DOUT 0.263). Worst over all runs 1.974 ns at slow, -40 C.
+     - access bench at slow with 125 C: 1.811 ns (CLK to WLEN 0.791, wordline 0.178, bitline to SN trip 0.452, sense 0.129, latch and DOUT 0.262). Worst over all runs 1.843 ns at slow, -40 C, within the 2.0 ns stretch row.
    * - R6 DOUT window unchecked
      - medium
      - A bench that samples DOUT only at the fall passes a part whose DOUT is overwritten after it.
@@ -45,8 +45,8 @@ The plan of serom was reviewed against the specification before design work star
    * - R7 CI time and fault targets
      - medium
      - About 85 simulations, and a 64-cycle bench may take 9 to 15 minutes if a cycle costs what the first guesses said.
-     - Seconds per cycle are measured before the long benches are written. Faults aim at access, trip, logic and layout.
-     - Probe deck: 5.0 s per cycle at tt and 4.7 s at slow with a 100 ps output step, 9.1 and 13.8 s with a 10 ps step (doc/notes/run_time.md). ``bash .ci/run`` on a clean clone took 20 min 38 s of wall time and 115 min of CPU on 8 cores. The weak-cell faults aim at access and the margin screen. The four planted design faults are not built yet.
+     - Seconds per cycle are measured before the long benches are written. Faults aim at access, trip, short margin decks and the layout.
+     - ``signoff run signoff/serom.toml`` on commit a923cab on 8 cores: spec check 1133 s, of which the long pattern benches took 4801 s of CPU at a relative tolerance of 1e-3 against 9439 s at 1e-4 on commit 7feeb12. Fault stage 642 s, set by a fault on the access row (638 s), which is therefore not part of CI. The CI script prints its own wall time (``ci: make test took N s``), and the note on simulation time keeps the record.
    * - R8 trip spread
      - low
      - With the inverter set for 0.55 VDD at tt, fs and sf move it to about 0.47 and 0.62 VDD.
@@ -79,11 +79,58 @@ A second reading of the plan raised three more cases.
      - pytest: every row read as a dead 5, A, 5, A row changes the signature, the former MISR cancels it, and the sixteen cell contributions of each row have rank 16. The logic bench case is not built yet (pending).
    * - Margin read strobe
      - high
-     - A weak cell that misses 3.0 ns in mission mode still passes a margin read at the normal 125 MHz clock, because nothing sets the margin read's CLK high time. A standalone access run at slow, 125 C with the cell of word 63, bit 1 given a 1.3 um channel showed it: 3.18 ns in mission mode, 3.76 ns in margin mode, and no wrong sample with a 4 ns high phase.
-     - The margin read runs at 1.08 V and 125 C with a CLK high time of 2.5 ns, the healthy margin access there (2.20 ns at slow) plus a 0.3 ns guard band.
-     - margin bench (all 64 words, TM_MARGIN high, 2.5 ns high time) as the project's margin_screen row at every corner, 1.08 V, 125 C: 0 wrong words at all five corners. The weak cell is a planted fault (tests/faults/weak_cell.patch) that must fail both margin_screen and access, and the same run caught it in both: access 3.180 ns at slow, 125 C, and 1 wrong word in the margin screen at tt, slow, sf and fs (none at fast).
+     - A weak cell that misses 3.0 ns in mission mode still passes a margin read at the normal 125 MHz clock, because nothing sets the margin read's CLK high time.
+     - The margin read runs at 1.08 V and 125 C with a short CLK high time, set from the held DOUT of the healthy array at slow (B1 below).
+     - margin_screen and margin_short rows, and the weak-cell faults (B1 below).
    * - Drawn array never checked
      - medium
      - A configuration of kind models judges schematics, so once the wire estimates are removed the core benches would run on an optimistic netlist, and DRC and LVS of the drawn array would go unseen.
-     - The drawn array gets a kind analog configuration with DRC, LVS and extraction, the core benches simulate that fresh extraction and fail when it is missing, and the wire estimates stay until then.
-     - Not built yet (pending). The estimates are in place (5 fF a bitline, 4 fF a wordline, 3 fF a sense node).
+     - The drawn array has its own configuration of kind analog (signoff/serom_array.toml) with DRC, LVS, extraction and the droop_array row, and signoff/serom.toml gives rom_array its layout, so every core bench simulates the same fresh extraction. The bitline and wordline estimates are gone. The stub from the array to the column tree keeps 1 fF and the sense node 3 fF, because neither is drawn.
+     - ``signoff run signoff/serom_array.toml`` on commit a923cab: DRC clean, LVS match (159 devices, 35 ports), droop_array 4.82 mV at fast, area 168.05 um2. The layout fault contact_gate_space (contacts 0.11 um from the gate) is caught by DRC (Gat.d).
+
+Review of the built read path
+-----------------------------
+
+The built read path was reviewed device by device and bench by bench, with short transient decks and mismatch runs. Each finding was first confirmed with the shortest run, then fixed at its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 30 26 26
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and figure
+   * - B1 margin screen strobe
+     - high
+     - The margin deck counted DOUT at the CLK pin's fall, while the output latch holds only at the LCLK fall 0.22 to 0.35 ns later. A weak cell could be wrong at the sampled instant and right in the held DOUT that a tester reads.
+     - The margin decks judge the held DOUT only, 1.0 ns after the CLK fall and 0.2 ns before the next rise, and the datasheet gives that strobe. The CLK high time is set on the extracted array from the held DOUT: the healthy array at slow, 1.08 V, 125 C holds every word from 1.6 ns (1.5 ns fails), so the margin read uses 1.9 ns.
+     - margin_screen (all 64 words, each after a 1 and a 0 on every bit) and margin_short: 0 wrong words at every corner at 1.08 V, 125 C. The weak-cell fault (a 2.00 um channel on word 63, bit 1) fails margin_short on the held value: 3 wrong words at every corner. A 1.30 um cell that still meets 3.0 ns in mission mode (2.881 ns at slow, 125 C) is rejected at tt, slow, sf and fs (note on the margin read).
+   * - B2 margin read history
+     - high
+     - In margin mode node PU of rom_sense floated and started a read above VDD after a read of 1, so a weak cell read after a 1 could pass the screen that it failed after a 0.
+     - MPC, a 0.3u PMOS gated by PCLK, returns PU to VDD in every precharge phase.
+     - margin_short reads word 63 after word 0 (all zeros), after word 62 (all ones) and after word 0 again: the planted weak cell fails all three at every corner, so the answer does not depend on the word before. The margin deck reads every word after a 1 and after a 0 on each bit (166 reads). The fault margin_reset_gate (MPC's gate on VSS) is caught by trip_margin (0.6 mV at slow).
+   * - B3 EN and A[1:0] timing untested
+     - medium
+     - EN was a constant in every deck and the setup case moved only A[5:2], while the datasheet gave their setup and hold as tested.
+     - The access bench changes A0 and then A1 with A0 exactly at the setup time, EN at the setup time before a rise and 0.1 ns after one, and holds DOUT through two idle cycles.
+     - access_checks 0 at all ten corner and temperature runs, and in all 20 mismatch samples at slow.
+   * - B4 droop figure
+     - medium
+     - droop_mv was taken from the highest level after the rise, so it measured the decay of the coupling overshoot (35.5 mV with the keeper, 34.6 mV without), and a keeper that never turned on would pass both rows.
+     - Droop is measured from the precharged level 0.1 ns before the rise to the level 10 ns after it, and the overshoot is printed as its own figure.
+     - droop at fast: 5.18 mV with the keeper, overshoot 27.3 mV. Without the keeper 320.2 mV, because on the extracted array the coupled dip from the two falling neighbours stays (stretch row missed, see below). The array bench gives 4.82 mV.
+   * - B5 fault on a long bench
+     - medium
+     - weak_cell_margin reran the 64-word margin bench at every corner, about 7 of CI's 21 minutes.
+     - The fault aims at margin_short, six reads around word 63. The long pattern benches (read, margin, bist) run at a relative tolerance of 1e-3 in place of 1e-4. The short margin deck at slow, 125 C then ran in 15.7 s instead of 38.5 s with the same result, and the access bench, run once at 1e-3 for comparison, moved by 1.3 ps.
+     - weak_cell_margin reruns margin_short at every corner: 63 s in the fault stage of ``signoff run signoff/serom.toml`` on commit a923cab, and it caught the weak cell (3 wrong words).
+   * - B6 address hold under mismatch
+     - high
+     - A fixed-seed mismatch run of the access bench at slow, 1.08 V, 125 C failed 2 of 20 samples: the address latch closed about 0.45 ns after the rise, so an address changed 0.1 ns after it got through.
+     - The address latches close one gate after the CLK pin (LATN is the NOR of the CLK pin and WLEND), and the enable path has three inverters after its NOR.
+     - The same 20-sample run then passed every sample (access 1.911 to 1.981 ns on the schematic). access_mismatch and access_checks_mismatch (10 samples at each temperature end at slow): no wrong sample, access at most 1.929 ns at -40 C and 1.871 ns at 125 C.
+
+The stretch row for droop without the keeper is missed on the extracted array, 320.2 mV at fast against 100 mV. About 2.4 fF of a bitline's 7 fF is coupling to its two neighbours, and the droop bench reads the lone 0 of column 9 while columns 8 and 10 fall. Grounded Metal2 shields between the bitlines would need a 0.82 um column pitch instead of 0.71 um and are not drawn. The binding droop row, with the keeper, is met.

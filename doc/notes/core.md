@@ -44,4 +44,4 @@ The datasheet gave the setup and hold of EN and A[1:0] as tested, but EN was a c
 
 ## Wire estimates replaced by the extraction
 
-Once the array was drawn, the core benches simulate its extraction in place of rom/rom_array.spice, and the bitline and wordline estimates (5 fF and 4 fF) were removed from serom_datapath. The stub from the array edge to the column tree keeps an estimate of 1 fF a bitline and the sense node its 3 fF, because neither is drawn. The extracted bitlines are lighter than the estimates: access at slow, 125 C fell from 1.944 ns to 1.793 ns, so the margin read's high time was set again on the extraction (see the note on the margin read).
+Once the array was drawn, the core benches simulate its extraction in place of rom/rom_array.spice, and the bitline and wordline estimates (5 fF and 4 fF) were removed from serom_datapath. The stub from the array edge to the column tree keeps an estimate of 1 fF a bitline and the sense node its 3 fF, because neither is drawn. The extracted bitlines are lighter than the estimates. Access at slow, 125 C was 1.944 ns on the schematic with estimates (CI run on commit 8c7768e) and is 1.811 ns on the extracted array (`signoff run signoff/serom.toml` on commit a923cab, which also holds the latch and margin changes above), so the margin read's high time was set again on the extraction (see the note on the margin read).

@@ -48,7 +48,7 @@ The ports are made in the order of the schematic's subcircuit, and the extractio
 
 ## Sign-off results
 
-These figures come from `signoff run signoff/serom_array.toml` on the default content, which took 19 s of wall time with `-j 2`, the planted fault included.
+These figures come from `signoff run signoff/serom_array.toml` on commit a923cab with the default content, which took 21 s of wall time on 8 cores, the planted fault included.
 
 | Check or figure | Result |
 |---|---|
@@ -64,21 +64,19 @@ The array bench drives PCLK through 200 ohm and every wordline through 1 kohm, w
 
 ## Bitline capacitance
 
-The extracted wiring capacitance of a bitline is 2.97 to 3.55 fF, and about 2.4 fF of it is coupling to the two neighbouring lines. The total small-signal capacitance of a bitline was read once from an AC run of the extraction at tt, 1.2 V and 27 C, with every bitline held at VDD, PCLK high and the wordlines low. It contains the wiring, the drain junctions and the gate overlaps, but no keeper or column tree.
+The extracted wiring capacitance of a bitline is 2.97 to 3.55 fF (pex of `signoff run signoff/serom_array.toml`), and about 2.4 fF of it is coupling to the two neighbouring lines. The drain junctions of the cells and contacts come on top of it, so the spread between bitlines follows each bitline's own cells. BL15 carries about 0.1 fF less wiring than BL3, which has the same cells, because the grounded dummy line beside it carries no drain pads.
 
-| Bitline | Cells | Drain contacts | Wiring | Total |
-|---|---|---|---|---|
-| BL0 | 8 | 6 | 3.12 fF | 5.22 fF |
-| BL3 | 8 | 5 | 3.08 fF | 5.09 fF |
-| BL7 | 16 | 9 | 3.55 fF | 7.09 fF |
-| BL9 | 15 | 9 | 3.55 fF | 6.95 fF |
-| BL15 | 8 | 5 | 2.97 fF | 4.98 fF |
-
-The spread follows each bitline's own cells. BL15 is 2% below BL3, which has the same number of cells and drain contacts, because the grounded dummy line beside it carries no drain pads.
+| Bitline | Cells | Drain contacts | Wiring |
+|---|---|---|---|
+| BL0 | 8 | 6 | 3.12 fF |
+| BL3 | 8 | 5 | 3.08 fF |
+| BL7 | 16 | 9 | 3.55 fF |
+| BL9 | 15 | 9 | 3.55 fF |
+| BL15 | 8 | 5 | 2.97 fF |
 
 ## Coupling dip on a held bitline
 
-Because a third of a bitline's capacitance is coupling to its neighbours, BL9 dips 348 mV (26% of VDD) below its precharged level while BL8 and BL10 fall, with only the keeper as its load. The keeper restores it within the 10 ns, so the droop figure is not affected. In the core, the column tree adds the sense node to the selected bitline and the feedback PMOS holds it, so the dip there is expected to be smaller. The access and read benches on the extracted array must show that the lone 0 of word 41 still reads correctly. If it does not, grounded Metal2 shields between the bitlines need a column pitch of 0.82 um.
+Because about a third of a bitline's capacitance is coupling to its neighbours, BL9 dips 348 mV (26% of VDD) below its precharged level while BL8 and BL10 fall, with only the keeper as its load. The keeper restores it within the 10 ns, so the droop figure is not affected. In the core, the column tree adds the sense node to the selected bitline and the feedback PMOS holds it. The read bench on the extracted array reads the lone 0 of word 41 right at every corner, and so do the margin decks, whose lower trip point leaves a 0 more room. Without the keeper the dip stays: the core's droop bench gives 320 mV at fast, which misses the stretch row. Grounded Metal2 shields between the bitlines would need a column pitch of 0.82 um, and are not drawn.
 
 ## Planted layout fault
 
@@ -92,7 +90,7 @@ The first version of the writer placed the upper dummy gate line two row pitches
 
 ### A bitline stuck low passed the droop row
 
-A known-answer check of the bench's measure block, with a stand-in array whose BL9 sat at 0 V, gave a droop of 0 mV, which meets the row. The bench now prints 1000 mV when BL9 is below 90% of VDD just before evaluation. The same check gave exactly the planted 40 mV droop, 40 mV overshoot and 220 mV dip, and 1000 mV when the neighbours did not fall. The check was run by hand and is not among the pytest tests.
+A known-answer check of the bench's measure block, with a stand-in array whose BL9 sat at 0 V, gave a droop of 0 mV, which meets the row. The bench now prints 1000 mV when BL9 is below 90% of VDD just before evaluation. The same check gave exactly the planted 40 mV droop, 40 mV overshoot and 220 mV dip, and 1000 mV when the neighbours did not fall. The same cases are now among the bench tests in tests/test_benches.py.
 
 ### Layout target taken as up to date
 

@@ -44,6 +44,6 @@ The planted weak cell (tests/faults/weak_cell.patch) stands for a cell whose dri
 | 1.30 um channel beside the array | 2.881 ns | 3 wrong words at tt, slow, sf and fs, none at fast |
 | 2.00 um channel beside the array (the planted fault) | 3.635 ns | 3 wrong words at every corner |
 
-A cell of half the width read only about 70 ps later than a healthy one, because the wordline rise and the tree take much of the read, so it was not a useful test of the screen. The 1.30 um channel, which the schematic fault used, reads in 2.881 ns on the extracted array and meets the 3.0 ns access, so the screen rejects it while the mission rows would pass it. The planted fault uses 2.00 um, which misses 3.0 ns in mission mode, so both the access row and the short margin row must reject it. At fast the 1.30 um cell reads inside the margin window, as any fixed high time set for the slowest process allows, and such a part still meets its access time in the field.
+A cell of half the width read only about 70 ps later than a healthy one, because the wordline rise and the tree take much of the read, so it was not a useful test of the screen. The 1.30 um channel, which the schematic fault used, reads in 2.881 ns on the extracted array and meets the 3.0 ns access, so the screen rejects it while the mission rows would pass it. The planted fault uses 2.00 um, which misses 3.0 ns in mission mode. In CI it must fail the short margin row. A fault on the access row was also run once (it failed the access row at slow, -40 C, where the weak cell's DOUT never rose in the access window), but it reruns ten access runs and took 638 s of the fault stage of `signoff run signoff/serom.toml` on commit a923cab, against 63 s for the fault on the short margin row, so it is not part of CI. At fast the 1.30 um cell reads inside the margin window, as any fixed high time set for the slowest process allows, and such a part still meets its access time in the field.
 
 The access figures are from `signoff sim CONFIG access --corner slow` with the patched layout; the margin figures from the short margin deck at 1.9 ns at each corner at 1.08 V and 125 C.

@@ -9,10 +9,32 @@ The long benches (read and bist) simulate 64 or more clock cycles of the whole c
 | tt, 1.2 V, 27 C | 100 ps | 27.7 s | 5.0 |
 | slow, 1.08 V, -40 C | 100 ps | 25.6 s | 4.7 |
 
-ngspice limits its internal step to the output step when no maximum step is given, so a 10 ps output step forced about 4400 points. The read and bist benches therefore print every 100 ps and let the truncation-error control place the points around the edges. The access bench keeps a 20 ps step, because it runs only 10.5 cycles and reports edge times.
+ngspice limits its internal step to the output step when no maximum step is given, so a 10 ps output step forced about 4400 points. The read and bist benches therefore print every 100 ps and let the truncation-error control place the points around the edges. The access bench keeps a 20 ps step, because it runs only 16.5 cycles and reports edge times.
 
 With the final cells, the read bench (64 reads, 516 ns) took 230 s of wall time at tt through `signoff sim signoff/serom.toml read --corner tt`, or 3.6 s per cycle.
 
+## Sign-off run time
+
+`signoff run signoff/serom.toml` on commit a923cab, on 8 cores, spent 1133 s in the spec check. The CPU time of its runs, read from the run folders, was:
+
+| Bench | Runs | CPU time | Longest run |
+|---|---|---|---|
+| access (ten corner and temperature runs, twenty mismatch samples) | 30 | 3530 s | 156 s |
+| margin (166 reads) | 5 | 2155 s | 454 s |
+| bist | 5 | 1642 s | 371 s |
+| read | 5 | 1004 s | 214 s |
+| trip (with 150 mismatch samples) | 155 | 295 s | 3 s |
+| margin_short | 5 | 102 s | 26 s |
+| droop | 1 | 33 s | 33 s |
+
+The same run on commit 7feeb12, with the long pattern benches at a relative tolerance of 1e-4, spent 1711 s in the spec check: margin took 4202 s of CPU, bist 3376 s and read 1861 s. Those benches judge words, power and the signature, not edge times, so they now run at 1e-3. Power at tt moved from 0.1133 mW to 0.1131 mW, and every other figure of those benches stayed the same.
+
+The fault stage of the same run took 642 s, because the faults run side by side and the longest, a weak cell planted against the access row, reran ten access runs (638 s). That fault is no longer part of CI, which leaves the fault on the short margin row (63 s) and the one on the trip row (8 s). `signoff run signoff/serom_array.toml` took 21 s.
+
 ## CI wall time
 
-`bash .ci/run` on a clean clone of commit 8c7768e with an empty HOME took 20 min 38 s of wall time on 8 cores (115 min of CPU). Of that, the build and the 141 pytest tests took under a minute, the spec check of `signoff run` 786 s and the two weak-cell faults 438 s. The longest single runs are the bist bench (about 7 minutes at tt on one thread with a 100 ps output step) and the read and margin benches (about 4 minutes each).
+`bash .ci/run` prints the wall time of `make test` as its last line but one. Its wall time on a clean clone with an empty HOME is recorded here after each change that moves it.
+
+| Commit | Wall time on 8 cores | Run |
+|---|---|---|
+| 8c7768e | 20 min 38 s (115 min of CPU) | schematic with wire estimates, two weak-cell faults on the 64-word margin bench and the access bench |
