@@ -38,3 +38,4 @@ The fault stage of the same run took 642 s, because the faults run side by side 
 | Commit | Wall time on 8 cores | Run |
 |---|---|---|
 | 8c7768e | 20 min 38 s (115 min of CPU) | schematic with wire estimates, two weak-cell faults on the 64-word margin bench and the access bench |
+| 2f447f0 | 19 min 33 s (make test 1165 s: spec check 1057 s, faults 48 s) | extracted array, long pattern benches at reltol 1e-3, faults on the short margin deck and the trip bench; values.csv equal to that of the sign-off run on a923cab |
