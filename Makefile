@@ -11,6 +11,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
 .PHONY: all netlists rom rtl test pytest rules signoff crossings read_tt plots clean
 .PHONY: layout layout_png
+.PHONY: logic flow model_screen setup_sweep
 
 all: netlists rom rtl layout
 
@@ -94,6 +95,29 @@ read_tt: all
 # datasheet plots, after a signoff run
 plots: all
 	$(PYTHON) doc/plots/make_plots.py
+
+# self-checking logic bench and reset test
+logic:
+	$(PYTHON) tests/logic/run_logic.py
+
+# OpenROAD flow of the self-test, output in build/flow
+flow:
+	$(PYTHON) flow/run_flow.py
+
+# read-path model at the tester's corner (slow, 1.08 V, 125 C) and its margin screen window
+MODEL_SCREEN_OUT := build/signoff/model_screen
+
+model_screen: all
+	signoff sim signoff/serom.toml model --corner slow --at temp=125 --out $(MODEL_SCREEN_OUT)
+	$(PYTHON) model/check_screen.py $(MODEL_SCREEN_OUT)/spec/model/slow_temp_125.0/model.json
+
+# address and EN setup from 0.1 to 1.0 ns at slow and 125 C, outside CI
+# The sweep runs setups that fail on purpose, so signoff sim exits 1. Read its table.
+SETUP_SWEEP := 0.1n,0.2n,0.3n,0.4n,0.5n,0.6n,0.7n,0.8n,0.9n,1.0n
+SWEEP_CORES ?= 2
+
+setup_sweep: all
+	signoff sim signoff/serom.toml access --corner slow --at temp=125 --at setup=$(SETUP_SWEEP) --samples 0 -j $(SWEEP_CORES) --out build/signoff/setup_sweep
 
 clean:
 	rm -rf build

@@ -31,8 +31,10 @@ GATE_HALF = 65
 GATE_OFFSET = CONTACT_HALF + CONTACT_TO_GATE + GATE_HALF
 ROW_PITCH = 2 * GATE_OFFSET
 
-# The precharge row sets the column pitch, 0.50 um actives at the 0.21 um active space.
-COLUMN_PITCH = 710
+# A grounded Metal2 shield runs between every two bitlines, so a bitline that holds its
+# level is not pulled down by falling neighbours. Bitline, shield and two 0.21 um spaces
+# set the column pitch.
+COLUMN_PITCH = 820
 ACTIVE_SPACE = 210
 FIRST_COLUMN_X = 1340
 BOTTOM_TIE_Y = 150
@@ -333,6 +335,13 @@ def array_layout(words, source_name):
     for column in (-1, COLUMNS):
         for y in ground_rows:
             square("via1", column_x(column), y, VIA_HALF)
+
+    lines += ["", "# grounded shields between the bitlines, tied to every VSS strap"]
+    for column in range(-1, COLUMNS):
+        x = column_x(column) + COLUMN_PITCH // 2
+        rect("metal2", x - BITLINE_HALF, bitline_bottom, x + BITLINE_HALF, bitline_top)
+        for y in ground_rows:
+            square("via1", x, y, VIA_HALF)
 
     lines += ["", "# ports, in the order of the schematic"]
     for row in range(ROWS):

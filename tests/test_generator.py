@@ -454,15 +454,28 @@ def test_layout_ports_follow_the_schematic_order():
 
 
 def test_every_bitline_is_drawn_alike():
-    # Equal Metal2 lines at one pitch, with a dummy line outside each edge column
+    # Equal Metal2 lines at half the column pitch: bitlines, a grounded shield between
+    # every two of them, and a dummy line outside each edge column
     shapes, pins = parse_layout(serom_gen.array_layout(default_words(), "test"))
     lines = sorted(box for layer, box in shapes if layer == "metal2")
-    assert len(lines) == 18
+    assert len(lines) == 18 + 17
     assert len({(x2 - x1, y1, y2) for x1, y1, x2, y2 in lines}) == 1
-    assert len({right[0] - left[0] for left, right in zip(lines, lines[1:])}) == 1
+    assert {right[0] - left[0] for left, right in zip(lines, lines[1:])} == {serom_gen.COLUMN_PITCH // 2}
     centres = [(x1 + x2) / 2 for x1, _, x2, _ in lines]
     bitlines = [(box[0] + box[2]) / 2 for name, _, box in pins if name.startswith("BL")]
-    assert bitlines == centres[1:-1]
+    assert bitlines == centres[2:-2:2]
+
+
+def test_shields_and_dummies_are_tied_to_every_ground_strap():
+    shapes, pins = parse_layout(serom_gen.array_layout(default_words(), "test"))
+    lines = sorted(box for layer, box in shapes if layer == "metal2")
+    bitlines = {(box[0] + box[2]) / 2 for name, _, box in pins if name.startswith("BL")}
+    grounded = [box for box in lines if (box[0] + box[2]) / 2 not in bitlines]
+    assert len(grounded) == 19
+    vias = [box for layer, box in shapes if layer == "via1"]
+    for x1, _, x2, _ in grounded:
+        count = sum(1 for vx1, _, vx2, _ in vias if x1 <= vx1 and vx2 <= x2)
+        assert count == serom_gen.ROWS // 2 + 2, f"line at {(x1 + x2) / 2} has {count} ground vias"
 
 
 def test_refused_content_writes_no_layout(tmp_path):

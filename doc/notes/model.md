@@ -1,0 +1,62 @@
+# Read-path model
+
+The model predicts the access time of a read, its spread and the read-failure rate against the clock from small block simulations at one corner. It lives in model/: serom_model.py holds the equations, run_model.py runs the blocks and prints the figures, and model/decks/ holds one ngspice deck for each block. Sign-off runs it as the command bench `model` of signoff/serom.toml at every corner. The bench lists the leaf cells and the drawn array in its `cell` key, so each block deck includes the corner's models ($SIGNOFF_HEADER) and the cells as sign-off netlists them ($SIGNOFF_NETLIST, with the array from its extraction). The same bench then reads the whole core once on transistors and prints the model's error against it.
+
+To run it at one corner while you work:
+
+    signoff sim signoff/serom.toml model --corner slow --at temp=125 --out build/signoff/model_slow125
+
+Each block runs in its own folder under the run folder (model/decoder, model/trip, and so on) with its own .spiceinit and one ngspice thread. The figures also go to model.json in the run folder, with the failure-rate curves that `make plots` draws.
+
+## Equations
+
+The worst-case read is word 63 after word 0, as in the access bench. Its four bits sit on columns 3, 7, 11 and 15, which hold 8, 16, 8 and 8 cells.
+
+| Quantity | Equation | Source |
+|---|---|---|
+| bitline capacitance | C_BL(N) = C_0 + N C_j, least squares over N = 1, 8 and 16 | bitline block, C = I_cell dt / dV from 0.9 VDD to the mission trip |
+| wire of a column | C_wire = C_ground + sum of the coupling to each neighbour that holds its level | capacitors of the extracted array, plus the 1 fF stub of serom_datapath |
+| load on the cell | C = C_BL(N) + (C_wire - C_wire,ref) + C_tree | C_tree from the tree block less C_BL(16) |
+| sense node at the trip | t_SN = t_on + C (VDD - V_trip) / I_cell + tau_tree | t_on and I_cell from the bitline block, tau_tree = t_SN - t_BL at the trip in the tree block |
+| access | t_acc = t_WLEN + t_WL + t_SN + t_sense + t_DOUT | decoder block, tree block |
+| latch needs the data at | t_need = t_WLEN + t_WL + t_SN + t_sense + t_latch | t_latch from SO to the latch's inner node |
+| timing spread | sigma_t = sqrt(sigma_trip^2 + sigma_noise^2) / slope_SN | 20 seeded trip runs, noise block, slope of SN at the trip |
+| stored 1 read wrong | P_1 = Q((t_high + t_close - t_need) / sigma_t) | t_close from the CLK fall to the LCLK fall |
+| stored 0 read wrong after a 1 | P_0 = Q((V_BL(t_low - t_pre) - V_trip) / sigma_trip), V_BL(t) = VDD (1 - exp(-t / tau_pre)) | tau_pre from the bitline's precharge to 0.9 VDD in the tree block |
+| per read | P = 1 - (1 - P_1)(1 - P_0) | |
+| weak cell | t_SN(I) = a + b / I through the healthy and the 2 um cell | tree block |
+
+Q is the upper tail of the standard normal distribution. The access and the trip time of each bit use the capacitance of that bit's own column, and the worst bit gives the figure. The period curves take a 50% duty cycle, and the high-time curves an 8 ns period.
+
+## Blocks
+
+| Deck | Circuit | Figures it gives |
+|---|---|---|
+| decoder.sp | rom_input and rom_rowdec with the extracted array, the four column trees, sense inverters and latches as their load, word 63 after word 0 | CLK to WLEN, WLEN to WL15, wordline rise, precharge off and on, latch close |
+| trip.sp | rom_sense with rom_latch as its load, DC sweep downward in both modes, at the corner and 20 times with the kit's mismatch models and seeds 1 to 20 | trip points and their sigma |
+| bitline.sp | bitlines of 1, 8 and 16 cells built from the kit's devices with the cell geometry and drain junction of the extraction, precharge device, keeper and the wire of column 7 | cell current, discharge times |
+| tree.sp | one select group for each mode: four column trees on select lines from the decoder's inverters, every input a 16-cell bitline with its cell on, sense inverters, latches and 20 fF on DOUT; the selected input of one tree holds a 2 um weak cell | bitline and sense node at the trip, sense, latch and DOUT delays, slope at the trip, bitline precharge |
+| noise.sp | rom_sense and rom_latch held at each trip point, .noise from SN to SO | input-referred noise from 1 kHz to 1 / (2 t_sense) |
+| core_read.sp | the whole core, word 63 after word 0, transistors | access of each bit |
+
+The noise figure is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the model integrates the small-signal input-referred noise of the sense inverter at its trip point over the band that one read passes. In margin mode the sense inverter has hysteresis and its operating point at the trip is not unique, so the noise deck holds SN 10 mV above the falling trip point with SO started low, on the branch that a read follows.
+
+The timing spread holds only the trip mismatch and the noise, as the specification asks. Mismatch of the cell, the tree and the decoder is not in it. The transistor mismatch rows of the access bench show a much wider spread, 1.80 to 1.93 ns at slow over 20 samples, so the failure-rate curves are steeper than a real part's.
+
+## Margin screen from the model
+
+The tester reads every word in margin mode at 1.08 V and 125 C and judges the held DOUT (see the datasheet). The model sets the CLK high time of that read from two figures at the tester corner:
+- the shortest high time at which a healthy read fails at most once in 10^9 (screen_high_min_ns);
+- the longest high time at which a cell that just misses the 3.0 ns access limit in mission mode still fails the margin read at least 1 - 10^-9 of the time (screen_high_max_ns). The model finds that cell as the current at which the mission access reaches 3.0 ns on the line t_SN = a + b / I.
+
+`make model_screen` runs the model at slow and 125 C and checks that the margin deck's 1.9 ns high time lies between the two.
+
+## Design failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| model 5.2% fast at slow, -40 C | the tree block drove the selects from ideal sources, while in the core the falling bitlines pull S0 about 120 mV down through the pass gates | the tree block is a whole select group, driven by the decoder's inverters |
+| model about 30 ps fast in the sense and DOUT stage | a sense block drove SN from a ramp through 1 kohm, which absorbs the sense inverter's kickback that the tree's high output impedance lets through | sense, latch and DOUT delays are taken from the tree block, where the tree drives SN |
+| negative tree capacitance | the cell current of the tree block was averaged from the wordline edge, the bitline block's from 0.9 VDD | both average from 0.9 VDD down to the trip |
+| 52 mV of noise in margin mode | .noise solved the margin sense inverter on its tripped branch, where the gain from SN is small | bias 10 mV above the falling trip with SO started low |
+| a weak margin read did not finish | the tree block kept the wordline high for 3.5 ns, shorter than a 2 um cell's margin read once the follower was drawn shorter | the wordline stays high for 6.5 ns |
