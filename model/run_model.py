@@ -367,11 +367,14 @@ def build(runner, vdd, netlist, words):
         figures[f"period_ns_{mode}"] = model.shortest_time(half_period, model.TARGET_FAILURE_RATE, 0.2e-9, 12e-9) * 1e9
         _, slowest = model.worst({b: needed[(mode, b)] for b in columns})
         figures[f"high_time_half_ns_{mode}"] = (slowest - latch_close) * 1e9
+        # 5 ps steps, because a read's timing spread is a few ps
+        highs = [0.005 * i for i in range(10, 1201)]
+        periods = [0.005 * i for i in range(40, 2401)]
         curves[mode] = {
-            "high_ns": [0.05 * i for i in range(1, 81)],
-            "rate_high": [high_only(0.05e-9 * i) for i in range(1, 81)],
-            "period_ns": [0.1 * i for i in range(2, 81)],
-            "rate_period": [half_period(0.1e-9 * i) for i in range(2, 81)],
+            "high_ns": highs,
+            "rate_high": [high_only(t * 1e-9) for t in highs],
+            "period_ns": periods,
+            "rate_period": [half_period(t * 1e-9) for t in periods],
         }
 
     # weak cell: the cell current at which a mission read just misses the access limit
