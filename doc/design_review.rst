@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of serom was reviewed against the specification before design work started, by working concrete cases through it at the worst corner. Each finding below changed the plan. The table gives the failing case, the fix, and the test or run that covers it with the figure that run gave. Unless a row says otherwise, the figures come from ``signoff run signoff/serom.toml`` on commit a923cab, with the leaf cells simulated from their schematics and the drawn array from its extraction.
+The plan of serom was reviewed against the specification before design work started, by working concrete cases through it at the worst corner. Each finding below changed the plan. The table gives the failing case, the fix, and the test or run that covers it with the figure that run gave. Unless a row says otherwise, the figures come from ``signoff run signoff/serom.toml`` on commit d160088, with the leaf cells simulated from their schematics and the drawn array, with grounded shields between its bitlines, from its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan of serom was reviewed against the specification before design work star
      - high
      - With EN parked low the clock gate keeps the array idle, the MISR compacts one stale word 64 times and BIST_PASS is 0 on a good part.
      - The effective enable is EN OR BIST_SEL, taken in front of the enable latch.
-     - bist bench with EN held low for the whole run: signature_ok 1 at all five corners. The logic bench check that the effective enable is 1 whenever BIST_SEL is 1 is not built yet (pending).
+     - bist bench with EN held low for the whole run: signature_ok 1 at all five corners. The logic bench (tests/logic/serom_tb.sv around rtl/serom_macro.sv) checks at every CLK rise of its self-test runs, with EN held low, that the effective enable is 1 whenever BIST_SEL is 1: logic_bench 0 failures.
    * - R3 margin gap at slow
      - high
      - At ss, 1.08 V, -40 C the sense inverter trips near weak inversion, so a parallel pull-down leg gives 46 to 68 mV, and its gate loads SN.
@@ -31,12 +31,12 @@ The plan of serom was reviewed against the specification before design work star
      - high
      - An address that meets the setup settles on the predecode lines after WLEN would have fired, so the old row's wordline pulls its bitlines and a 0 reads as 1.
      - WLEN rises six gates after LCLK, after the slowest predecode path has settled for an address that met the setup.
-     - access bench, words 40 and 20 (rows 10 and 5, complementary) applied exactly 0.5 ns before the rise, both ways, and A[1:0] moved inside row 5 at the same setup: no wrong sample at any corner or temperature. The setup sweep from 0.1 to 1.0 ns is not built yet (pending).
+     - access bench, words 40 and 20 (rows 10 and 5, complementary) applied exactly 0.5 ns before the rise, both ways, and A[1:0] moved inside row 5 at the same setup: no wrong sample at any corner or temperature. ``make setup_sweep`` (0.1 to 1.0 ns at slow and 125 C, on commit d160088, outside CI): the smallest passing setup is 0.3 ns, and at 0.2 ns the enable latch still takes an EN that fell, so EN sets the limit.
    * - R5 access at ss 125 C
      - medium
      - NMOS drive at ss 125 C is well below ss -40 C, so the 2.0 ns stretch row is at risk.
      - The access budget is made for ss, 1.08 V, 125 C, and SN carries no margin load.
-     - access bench at slow with 125 C: 1.811 ns (CLK to WLEN 0.791, wordline 0.178, bitline to SN trip 0.452, sense 0.129, latch and DOUT 0.262). Worst over all runs 1.843 ns at slow, -40 C, within the 2.0 ns stretch row.
+     - access bench at slow with 125 C: 1.903 ns (CLK to WLEN 0.791, wordline 0.179, bitline to SN trip 0.542, sense 0.129, latch and DOUT 0.263). Worst over all runs 1.934 ns at slow, -40 C, within the 2.0 ns stretch row. The read-path model gives 1.912 ns at slow, 1.2% from the transistors.
    * - R6 DOUT window unchecked
      - medium
      - A bench that samples DOUT only at the fall passes a part whose DOUT is overwritten after it.
@@ -46,7 +46,7 @@ The plan of serom was reviewed against the specification before design work star
      - medium
      - About 85 simulations, and a 64-cycle bench may take 9 to 15 minutes if a cycle costs what the first guesses said.
      - Seconds per cycle are measured before the long benches are written. Faults aim at access, trip, short margin decks and the layout.
-     - ``signoff run signoff/serom.toml`` on commit a923cab on 8 cores: spec check 1133 s, of which the long pattern benches took 4801 s of CPU at a relative tolerance of 1e-3 against 9439 s at 1e-4 on commit 7feeb12. Fault stage 642 s, set by a fault on the access row (638 s), which is therefore not part of CI. The CI script prints its own wall time (``ci: make test took N s``), and the note on simulation time keeps the record.
+     - ``signoff run signoff/serom.toml`` on commit a923cab on 8 cores: spec check 1133 s, of which the long pattern benches took 4801 s of CPU at a relative tolerance of 1e-3 against 9439 s at 1e-4 on commit 7feeb12. Fault stage 642 s, set by a fault on the access row (638 s), which is therefore not part of CI. On commit d160088, with the model, abort, logic and flow benches added, the spec check took 1050 s and the fault stage 162 s. The CI script prints its own wall time (``ci: make test took N s``), and the note on simulation time keeps the record.
    * - R8 trip spread
      - low
      - With the inverter set for 0.55 VDD at tt, fs and sf move it to about 0.47 and 0.62 VDD.
@@ -56,7 +56,7 @@ The plan of serom was reviewed against the specification before design work star
      - low
      - BIST_START dropped just before a rise switches the address mux while the input latches are open, so the first mission read after an abort fires two rows.
      - BIST_START changes only while CLK is high.
-     - The whole-circuit abort case is not built yet (pending).
+     - bist_abort bench (whole circuit, logic in d_cosim): BIST_START dropped 1.0 ns after a rise in mid-run, then mission reads of F after 0 from the A pins; bist_abort and bist_abort_clear rows 0 at every corner, and 0 in 5 fixed-seed mismatch samples at each temperature end at slow (10 at each end outside CI, also 0). The logic bench restarts a run dropped after 20 words and checks the clean new run.
 
 Cases from a second review
 --------------------------
@@ -76,7 +76,7 @@ A second reading of the plan raised three more cases.
      - high
      - With DOUT added into MISR bits 3 to 0, a dead wordline whose row holds 5, A, 5, A gives error words that cancel in pairs, so BIST_PASS rises on a part with missing cells.
      - DOUT[b] is added into MISR bit 4b, in the generator and in serom_bist, so the sixteen cells of a row carry sixteen different weights.
-     - pytest: every row read as a dead 5, A, 5, A row changes the signature, the former MISR cancels it, and the sixteen cell contributions of each row have rank 16. The logic bench case is not built yet (pending).
+     - pytest: every row read as a dead 5, A, 5, A row changes the signature, the former MISR cancels it, and the sixteen cell contributions of each row have rank 16. The logic bench kills row 8 of tests/cases/logic_dead_row.hex (5, A, 5, A) and sees BIST_PASS low, and the planted fault misr_low_bits (DOUT into bits 3 to 0) makes the same case pass with the healthy signature, so the logic_bench row fails.
    * - Margin read strobe
      - high
      - A weak cell that misses 3.0 ns in mission mode still passes a margin read at the normal 125 MHz clock, because nothing sets the margin read's CLK high time.
@@ -86,7 +86,7 @@ A second reading of the plan raised three more cases.
      - medium
      - A configuration of kind models judges schematics, so once the wire estimates are removed the core benches would run on an optimistic netlist, and DRC and LVS of the drawn array would go unseen.
      - The drawn array has its own configuration of kind analog (signoff/serom_array.toml) with DRC, LVS, extraction and the droop_array row, and signoff/serom.toml gives rom_array its layout, so every core bench simulates the same fresh extraction. The bitline and wordline estimates are gone. The stub from the array to the column tree keeps 1 fF and the sense node 3 fF, because neither is drawn.
-     - ``signoff run signoff/serom_array.toml`` on commit a923cab: DRC clean, LVS match (159 devices, 35 ports), droop_array 4.82 mV at fast, area 168.05 um2. The layout fault contact_gate_space (contacts 0.11 um from the gate) is caught by DRC (Gat.d).
+     - ``signoff run signoff/serom_array.toml`` on commit d160088: DRC clean, LVS match (159 devices, 35 ports), droop_array 4.68 mV at fast, area 191.93 um2. The layout fault contact_gate_space (contacts 0.11 um from the gate) is caught by DRC (Gat.d).
 
 Review of the built read path
 -----------------------------
@@ -105,8 +105,8 @@ The built read path was reviewed device by device and bench by bench, with short
    * - B1 margin screen strobe
      - high
      - The margin deck counted DOUT at the CLK pin's fall, while the output latch holds only at the LCLK fall 0.22 to 0.35 ns later. A weak cell could be wrong at the sampled instant and right in the held DOUT that a tester reads.
-     - The margin decks judge the held DOUT only, 1.0 ns after the CLK fall and 0.2 ns before the next rise, and the datasheet gives that strobe. The CLK high time is set on the extracted array from the held DOUT: the healthy array at slow, 1.08 V, 125 C holds every word from 1.6 ns (1.5 ns fails), so the margin read uses 1.9 ns.
-     - margin_screen (all 64 words, each after a 1 and a 0 on every bit) and margin_short: 0 wrong words at every corner at 1.08 V, 125 C. The weak-cell fault (a 2.00 um channel on word 63, bit 1) fails margin_short on the held value: 3 wrong words at every corner. A 1.30 um cell that still meets 3.0 ns in mission mode (2.881 ns at slow, 125 C) is rejected at tt, slow, sf and fs (note on the margin read).
+     - The margin decks judge the held DOUT only, 1.0 ns after the CLK fall and 0.2 ns before the next rise, and the datasheet gives that strobe. The CLK high time is set on the extracted array from the held DOUT: the healthy array at slow, 1.08 V, 125 C held every word from 1.6 ns (1.5 ns failed), so the margin read uses 1.9 ns. The read-path model now sets the window at that corner, 1.735 to 2.903 ns on the shielded array, and the transistors bracket the healthy limit between 1.70 and 1.75 ns.
+     - margin_screen (all 64 words, each after a 1 and a 0 on every bit) and margin_short: 0 wrong words at every corner at 1.08 V, 125 C. The weak-cell fault (a 2.00 um channel on word 63, bit 1) fails margin_short on the held value: 3 wrong words at every corner. A 1.30 um cell read in 2.881 ns at slow, 125 C on the array without shields and was rejected at tt, slow, sf and fs. On the shielded array it reads in 3.224 ns and is rejected at every corner (note on the margin read).
    * - B2 margin read history
      - high
      - In margin mode node PU of rom_sense floated and started a read above VDD after a read of 1, so a weak cell read after a 1 could pass the screen that it failed after a 0.
@@ -121,16 +121,16 @@ The built read path was reviewed device by device and bench by bench, with short
      - medium
      - droop_mv was taken from the highest level after the rise, so it measured the decay of the coupling overshoot (35.5 mV with the keeper, 34.6 mV without), and a keeper that never turned on would pass both rows.
      - Droop is measured from the precharged level 0.1 ns before the rise to the level 10 ns after it, and the overshoot is printed as its own figure.
-     - droop at fast: 5.18 mV with the keeper, overshoot 27.3 mV. Without the keeper 320.2 mV, because on the extracted array the coupled dip from the two falling neighbours stays (stretch row missed, see below). The array bench gives 4.82 mV.
+     - droop at fast: 4.71 mV with the keeper, overshoot 18.2 mV. Without the keeper 39.9 mV, which meets the stretch row since the shields were drawn (see below). The array bench gives 4.68 mV.
    * - B5 fault on a long bench
      - medium
      - weak_cell_margin reran the 64-word margin bench at every corner, about 7 of CI's 21 minutes.
      - The fault aims at margin_short, six reads around word 63. The long pattern benches (read, margin, bist) run at a relative tolerance of 1e-3 in place of 1e-4. The short margin deck at slow, 125 C then ran in 15.7 s instead of 38.5 s with the same result, and the access bench, run once at 1e-3 for comparison, moved by 1.3 ps.
-     - weak_cell_margin reruns margin_short at every corner: 63 s in the fault stage of ``signoff run signoff/serom.toml`` on commit a923cab, and it caught the weak cell (3 wrong words).
+     - weak_cell_margin reruns margin_short at every corner: 63 s in the fault stage of ``signoff run signoff/serom.toml`` on commit a923cab, and it caught the weak cell (3 wrong words). Its patch was written again for the shielded array's pitch.
    * - B6 address hold under mismatch
      - high
      - A fixed-seed mismatch run of the access bench at slow, 1.08 V, 125 C failed 2 of 20 samples: the address latch closed about 0.45 ns after the rise, so an address changed 0.1 ns after it got through.
      - The address latches close one gate after the CLK pin (LATN is the NOR of the CLK pin and WLEND), and the enable path has three inverters after its NOR.
-     - The same 20-sample run then passed every sample (access 1.911 to 1.981 ns on the schematic). access_mismatch and access_checks_mismatch (10 samples at each temperature end at slow): no wrong sample, access at most 1.929 ns at -40 C and 1.871 ns at 125 C.
+     - The same 20-sample run then passed every sample (access 1.911 to 1.981 ns on the schematic). access_mismatch and access_checks_mismatch (10 samples at each temperature end at slow): no wrong sample, access at most 2.011 ns at -40 C and 1.951 ns at 125 C.
 
-The stretch row for droop without the keeper is missed on the extracted array, 320.2 mV at fast against 100 mV. About 2.4 fF of a bitline's 7 fF is coupling to its two neighbours, and the droop bench reads the lone 0 of column 9 while columns 8 and 10 fall. Grounded Metal2 shields between the bitlines would need a 0.82 um column pitch instead of 0.71 um and are not drawn. The binding droop row, with the keeper, is met.
+The stretch row for droop without the keeper was missed on the first drawn array, 320.2 mV at fast against 100 mV (commit a923cab). About 2.4 fF of a bitline's 7 fF was coupling to its two neighbours, and the droop bench reads the lone 0 of column 9 while columns 8 and 10 fall. A grounded Metal2 shield now runs between every two bitlines at a 0.82 um column pitch instead of 0.71 um. On commit d160088 the droop without the keeper is 39.9 mV and meets the stretch row. The shields double a bitline's wiring capacitance, so the worst access rose from 1.843 to 1.934 ns, and the margin read's healthy limit at slow, 125 C from about 1.62 to about 1.72 ns, still below its 1.9 ns high time (doc/notes/layout.md and the note on the margin read).

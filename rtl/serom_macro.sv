@@ -7,8 +7,8 @@ module serom_macro #(
     parameter CONTENT_FILE = "content/serom.hex",
 
     // Worst extracted access time: slow, 1.08 V, -40 C from
-    // `signoff run signoff/serom.toml` on commit a923cab
-    parameter real ACCESS_NS = 1.843
+    // `signoff run signoff/serom.toml` on commit d160088
+    parameter real ACCESS_NS = 1.934
 ) (
     input  logic        CLK,
     input  logic [5:0]  A,

@@ -2,7 +2,7 @@
 
 serom is a 64-word by 4-bit clocked dynamic NOR mask ROM read path for IHP SG13G2, built from sg13_lv devices. It runs from 1.08 to 1.32 V and from -40 to 125 C. You apply an address while CLK is low, and the word appears on DOUT during the high phase. DOUT holds from the falling edge until the next rising edge.
 
-Unless a table says otherwise, the figures come from `signoff run signoff/serom.toml` and `signoff run signoff/serom_array.toml` on commit a923cab. The cell array is simulated from its Magic extraction (capacitance only), and the leaf cells above it from their schematics with estimated wire loads outside the array. No figure here comes from a model.
+Unless a table says otherwise, the figures come from `signoff run signoff/serom.toml` and `signoff run signoff/serom_array.toml` on commit d160088. Transistor figures simulate the cell array from its Magic extraction (capacitance only) and the leaf cells above it from their schematics, with estimated wire loads outside the array. The trip points come from the schematic of the sense inverter. Figures from the read-path model are marked as such.
 
 ## Pins
 
@@ -30,10 +30,10 @@ A cycle with EN low at the rising edge leaves the array idle, and DOUT keeps the
 | Parameter | Value | Condition |
 |---|---|---|
 | clock frequency | 125 MHz | tested |
-| access time, CLK rise to DOUT (50%), mission mode | 1.843 ns max | slow, 1.08 V, -40 C |
-| access time under fixed-seed mismatch | 1.929 ns max | slow, 1.08 V, -40 C, worst of 10 samples (1.871 ns at 125 C) |
+| access time, CLK rise to DOUT (50%), mission mode | 1.934 ns max | slow, 1.08 V, -40 C |
+| access time under fixed-seed mismatch | 2.011 ns max | slow, 1.08 V, -40 C, worst of 10 samples (1.951 ns at 125 C) |
 | address setup to CLK rise, A[5:2] and A[1:0] | 0.5 ns | tested at every corner and both temperatures, and under mismatch at slow |
-| EN setup to CLK rise | 0.5 ns | tested, in both directions |
+| EN setup to CLK rise | 0.5 ns | tested, in both directions (the sweep below passes from 0.3 ns) |
 | address and EN hold after CLK rise | 0.1 ns | tested at every corner and both temperatures, and under mismatch at slow |
 | DOUT valid | from the access time until 0.2 ns before the next rise, at least | tested |
 | CLK to WLEN | 0.791 ns | slow, 125 C |
@@ -43,28 +43,30 @@ Access time at each corner:
 <!-- results access: written by doc/results.py from build/signoff/serom/spec/values.csv -->
 | Corner | -40 C | 125 C |
 |---|---|---|
-| tt | 1.106 ns | 1.155 ns |
-| slow | 1.843 ns | 1.811 ns |
-| fast | 0.738 ns | 0.811 ns |
-| sf | 1.480 ns | 1.445 ns |
-| fs | 1.417 ns | 1.408 ns |
+| tt | 1.157 ns | 1.212 ns |
+| slow | 1.934 ns | 1.903 ns |
+| fast | 0.773 ns | 0.851 ns |
+| sf | 1.559 ns | 1.525 ns |
+| fs | 1.476 ns | 1.470 ns |
 
-From `signoff run signoff/serom.toml` on commit a923cab, leaf cells from their schematics and the array from its extraction.
+From `signoff run signoff/serom.toml` on commit d160088, leaf cells from their schematics and the array from its extraction.
 <!-- end results access -->
 
 ![Access time at each corner and temperature](plots/access_corners.png)
 
 The access bench reads 15 words per run. It applies one address exactly at the setup time, moves A[1:0] at the setup time, changes every other address 0.1 ns after the rise, drops EN at the setup time before one rise and raises it 0.1 ns after it, and checks that DOUT holds through two idle cycles. It checks DOUT at every falling edge and 0.2 ns before the next rise. No run had a wrong sample, at any corner, temperature end or mismatch sample.
 
+`make setup_sweep` runs the same bench with the setup time stepped from 0.1 to 1.0 ns at slow, 1.08 V, 125 C (outside CI, on commit d160088). Every setup from 0.3 ns up reads correctly. At 0.2 ns the enable latch still takes an EN that fell, so the idle cycle reads a word, and at 0.1 ns the address cases fail too. The 0.5 ns in the table therefore keeps 0.2 ns of margin at that corner.
+
 ## Power
 
 | Parameter | Value | Condition |
 |---|---|---|
-| supply power, reading the default content at 125 MHz | 0.113 mW | tt, 1.2 V, 27 C |
-| same | 0.148 mW | fast, 1.32 V, 125 C |
-| same | 0.089 mW | slow, 1.08 V, -40 C |
+| supply power, reading the default content at 125 MHz | 0.120 mW | tt, 1.2 V, 27 C |
+| same | 0.156 mW | fast, 1.32 V, 125 C |
+| same | 0.094 mW | slow, 1.08 V, -40 C |
 
-The read bench reads all 64 words in the order 0, 63, 1, 62, and so on, with 20 fF on each DOUT.
+The read bench reads all 64 words in the order 0, 63, 1, 62, and so on, with 20 fF on each DOUT. Every corner read every word right.
 
 ## Sense trip points
 
@@ -80,13 +82,62 @@ The sense inverter's trip point is the sense-node voltage at which its output eq
 
 ![Sense output against the sense node at tt in both modes](plots/trip_tt.png)
 
-The mission trip point has a sigma of 5.64 mV over 50 fixed-seed mismatch samples at tt, untrimmed. Under the same mismatch the gap between the two modes is at least 145.8 mV at slow and 166.5 mV at fs (50 samples each).
+The mission trip point has a sigma of 5.64 mV over 50 fixed-seed mismatch samples at tt, untrimmed. The model's 20 seeded runs of the sense inverter give 5.50 to 6.08 mV for the mission trip and 5.63 to 6.78 mV for the margin trip over the five corners (see the read-path model below). Under the same mismatch the gap between the two modes is at least 145.8 mV at slow and 166.5 mV at fs (50 samples each).
+
+## Read-path model
+
+The read-path model in model/ builds the access time of the worst-case read (word 63 after word 0) from small block simulations at one corner: the clock path and decoder, bitlines of 1, 8 and 16 cells, the column tree with its select lines, the sense inverter and latch, seeded trip runs and a .noise run. The `model` bench of signoff/serom.toml runs it at every corner and reads the same word on the whole core's transistors, and the model_agreement row holds the two within 10%. doc/notes/model.md gives its equations and blocks.
+
+| Corner | Model access | Transistor access | Error | Model access, margin mode |
+|---|---|---|---|---|
+| tt | 1.164 ns | 1.171 ns | 0.58% | 1.352 ns |
+| slow | 1.912 ns | 1.934 ns | 1.17% | 2.896 ns |
+| fast | 0.854 ns | 0.852 ns | 0.26% | 0.921 ns |
+| sf | 1.524 ns | 1.526 ns | 0.17% | 1.723 ns |
+| fs | 1.464 ns | 1.476 ns | 0.85% | 1.865 ns |
+
+The budget of the worst bit (bit 1, column 7 with 16 cells) at slow, from the model:
+
+| Stage | Time |
+|---|---|
+| CLK pin to WLEN | 0.798 ns |
+| WLEN to the wordline at 50% | 0.188 ns |
+| wordline to the sense node at the trip point, of which the column tree takes 0.339 ns | 0.502 ns |
+| sense inverter | 0.154 ns |
+| latch and DOUT driver into 20 fF | 0.270 ns |
+| total | 1.912 ns |
+
+At slow a cell sinks 60.3 uA, and a bitline carries 8.90 fF plus 0.283 fF for each cell on it, so it slews at 6.59, 5.40 and 4.47 V/ns with 1, 8 and 16 cells.
+
+| Corner | Trip sigma, mission | Trip sigma, margin | Noise, mission (estimate) | Noise, margin (estimate) |
+|---|---|---|---|---|
+| tt | 5.57 mV | 5.97 mV | 0.87 mV | 1.87 mV |
+| slow | 6.08 mV | 5.79 mV | 1.22 mV | 1.85 mV |
+| fast | 5.94 mV | 6.78 mV | 0.89 mV | 2.10 mV |
+| sf | 5.67 mV | 6.30 mV | 0.98 mV | 2.16 mV |
+| fs | 5.50 mV | 5.63 mV | 0.93 mV | 1.81 mV |
+
+The trip sigma comes from 20 fixed-seed mismatch runs of the sense inverter in the model bench, untrimmed. The noise figures are estimates: ngspice has no periodic noise analysis and its devices are silent in a transient, so the model integrates the input-referred noise of the sense inverter, held at its trip point, from 1 kHz up to the inverse of twice its delay.
+
+The model turns the trip mismatch and the noise into a spread of the time at which the sense node crosses its trip point, and from it predicts how often a stored 1 reaches the output latch after the latch has closed, or a stored 0 read after a 1 finds its bitline still below the trip point.
+
+| Corner | Shortest period for 10^-9 failures per read, mission | Same, margin mode | Shortest CLK high time at 8 ns, mission | Same, margin mode |
+|---|---|---|---|---|
+| tt | 1.77 ns | 2.13 ns | 0.88 ns | 1.07 ns |
+| slow | 2.95 ns | 4.90 ns | 1.47 ns | 2.45 ns |
+| fast | 1.30 ns | 1.43 ns | 0.65 ns | 0.72 ns |
+| sf | 2.39 ns | 2.78 ns | 1.20 ns | 1.39 ns |
+| fs | 2.20 ns | 2.99 ns | 1.10 ns | 1.50 ns |
+
+![Read failure rate against the clock period, model](plots/failure_rate.png)
+
+The 8 ns period of 125 MHz lies far beyond every one of these limits. Note that the spread holds only the trip mismatch and the noise. Mismatch of the cell, the column tree and the decoder is not in the model, and the access bench's fixed-seed mismatch run at slow spreads the access from 1.894 to 2.011 ns. Keep the datasheet's timing, not these limits, as the operating condition.
 
 ## Bitline droop
 
-A precharged bitline that reads a 0 beside fifteen off cells falls by 5.18 mV in 10 ns of evaluation at fast, 1.32 V, 125 C with its keeper (limit 100 mV), and the drawn array alone gives 4.82 mV. The precharge clock couples the bitline 27.3 mV above VDD at the rise, and droop is measured from the precharged level before the rise.
+A precharged bitline that reads a 0 beside fifteen off cells falls by 4.71 mV in 10 ns of evaluation at fast, 1.32 V, 125 C with its keeper (limit 100 mV), and the drawn array alone gives 4.68 mV. Without the keeper it falls by 39.9 mV, which meets the 100 mV of the stretch row. The precharge clock couples the bitline 18.2 mV above VDD at the rise, and droop is measured from the precharged level before the rise.
 
-Note that the keeper also restores a bitline that its neighbours pull down by coupling. About 2.4 fF of a bitline's 7 fF is coupling to the two bitlines beside it, so a bitline that reads 0 between two falling neighbours dips by about 0.35 V at 1.32 V and recovers through its keeper within the 10 ns. Without the keeper the dip stays, 320.2 mV at fast, which misses the 100 mV of the stretch row.
+The droop bench reads the lone 0 of column 9 while columns 8 and 10 fall. A grounded Metal2 shield runs between every two bitlines, so a falling neighbour couples only 0.1 to 0.3 fF into a held bitline and its dip on the drawn array is 17.7 mV. Without the shields the same bitline dipped by 348 mV, and 320 mV stayed after 10 ns without the keeper.
 
 ## Margin read
 
@@ -99,19 +150,21 @@ To screen weak cells:
 4. Strobe the held DOUT between 1.0 ns after the CLK fall and 0.2 ns before the next rise, and compare it with the expected content.
 5. Set TM_MARGIN low. Reject the part if any word reads wrong.
 
-The 1.9 ns high time is the shortest at which the healthy array at slow, 1.08 V, 125 C still holds every word (1.6 ns, while 1.5 ns fails) plus a 0.3 ns guard band. The result does not depend on the order in which you read the words, because the sense inverter's margin state is reset in every precharge phase.
+The high time comes from the read-path model at the tester's corner (slow, 1.08 V, 125 C, `make model_screen` on commit d160088). A healthy part fails a margin read at most once in 10^9 reads from a high time of 1.735 ns. A cell that just misses the 3.0 ns access limit in mission mode, which carries 26% of a healthy cell's current there, still fails a margin read at least 1 - 10^-9 of the time up to a high time of 2.903 ns. 1.9 ns lies inside that window, 0.17 ns above the healthy limit. The transistors agree: the short margin read of word 63 on the extracted array fails at 1.65 and 1.70 ns and passes at 1.75 and 1.80 ns, where the model puts the healthy 50% point at 1.721 ns. The result does not depend on the order in which you read the words, because the sense inverter's margin state is reset in every precharge phase.
 
 | Check | Result |
 |---|---|
 | healthy array, each of the 64 words read after a 1 and after a 0 on every bit (166 reads) | no wrong word at any corner |
 | healthy array, word 63 after word 0, after word 62 and after word 0 again | no wrong word at any corner |
 | same short read under fixed-seed mismatch, 10 samples, slow | no wrong word in any sample (`signoff sim`, outside CI) |
-| cell of word 63, bit 1 with a 2.00 um channel, mission access at slow, 125 C | 3.635 ns, misses 3.0 ns (`signoff sim`, outside CI) |
+| cell of word 63, bit 1 with a 2.00 um channel, mission access at slow, 125 C | DOUT never rises within the high phase, so the read misses 3.0 ns (`signoff sim`, outside CI) |
 | same cell, short margin read | all three reads of word 63 wrong at every corner |
-| cell of word 63, bit 1 with a 1.30 um channel, mission access at slow, 125 C | 2.881 ns, meets 3.0 ns (`signoff sim`, outside CI) |
-| same cell, short margin read | all three reads of word 63 wrong at tt, slow, sf and fs, right at fast (`signoff sim`, outside CI) |
+| cell of word 63, bit 1 with a 1.30 um channel, mission access at slow, 125 C | 3.224 ns, misses 3.0 ns (`signoff sim`, outside CI) |
+| same cell, short margin read | all three reads of word 63 wrong at every corner (`signoff sim`, outside CI) |
 
-Margin reads are slower than mission reads, most of all at low temperature (margin-mode access 2.817 ns at slow, -40 C against 2.093 ns at 125 C), so do not run the margin screen cold.
+The weak-cell runs and the high-time bracket ran on copies of commit d160088 with the weak cell drawn in or the margin deck written with another high time.
+
+Margin reads are slower than mission reads, most of all at low temperature (margin-mode access 2.916 ns at slow, -40 C against 2.189 ns at 125 C), so do not run the margin screen cold.
 
 ## Self-test
 
@@ -121,12 +174,33 @@ Raise BIST_START while CLK is high. The self-test then takes over the address pi
 |---|---|---|
 | tt, slow, fast, sf, fs | 1 | 0xCA15 |
 
+After power-up, hold BIST_START low for one falling edge of CLK to clear the self-test. The reset test in Icarus starts every flop unknown and finds no unknown output after that edge.
+
+| Check | Result |
+|---|---|
+| whole circuit, logic in ngspice's d_cosim, one self-test with EN held low | signature_ok 1 and BIST_SIG 0xCA15 at every corner |
+| whole circuit, BIST_START dropped 1.0 ns after a rise in mid-run, then four mission reads of F after 0 from the A pins | no wrong DOUT sample and every self-test output low after the abort, at every corner and in 5 fixed-seed mismatch samples at each temperature end at slow |
+| logic bench around the behavioural macro model, default content and an own content with a row of 5, A, 5, A | 0 failed checks (healthy run, each of the 256 stored bits inverted, the dead 5, A, 5, A row, a run dropped after 20 words and restarted, the effective enable at every rise with BIST_SEL high, results held and cleared) |
+| reset test | 0 outputs unknown |
+| serom_bist through the stock OpenROAD flow, slow and fast corners with a 5% derate, routed | setup slack 0.109 ns, hold slack 0.189 ns, 0 routing violations |
+
+The flow times BIST_START against a change between 0.5 and 3.0 ns after the CLK rise, and DOUT as valid 3.0 ns after the rise. The worst setup path runs from DOUT through the signature compare into BIST_PASS, so keep the CLK high time at 4 ns during a self-test.
+
+## Behavioural model for integrators
+
+rtl/serom_macro.sv models the whole macro with the pins above, with serom_bist inside it unchanged. It latches the address and the effective enable (EN OR BIST_SEL) at the CLK rise, shows DOUT unknown from an enabled rise until the access time and then the stored word, and holds DOUT through idle cycles. Its parameters are the content file (CONTENT_FILE, default content/serom.hex, or the plusarg +serom_content=FILE) and the access time (ACCESS_NS, default 1.934 ns, the worst extracted access above). TM_MARGIN does not change its logic values. The logic bench reads all 64 words through the A pins in both states of TM_MARGIN and compares them with the content file.
+
+## Stability and start-up
+
+serom contains no linear feedback amplifier and no self-biased block. The sense inverter's feedback PMOS and the latches are digital regenerative loops that settle to a rail in every cycle, and every bias comes from VDD, VSS or a clock, so no stability or start-up analysis applies. After power-up DOUT is unknown until the first enabled read.
+
+
 ## Area
 
-The cell array with its precharge row covers 168.05 um2 (13.16 by 12.77 um, rom_array.area_um2 of `signoff run signoff/serom_array.toml`). Columns sit on a 0.71 um pitch and rows on 0.57 um. The decoder, column trees, sense inverters and latches are not drawn yet, so no area is given for them.
+The cell array with its precharge row covers 191.93 um2 (15.03 by 12.77 um, rom_array.area_um2 of `signoff run signoff/serom_array.toml`). Columns sit on a 0.82 um pitch, which holds a bitline, a grounded shield and two 0.21 um spaces, and rows on 0.57 um. The decoder, column trees, sense inverters and latches are not drawn yet, so no area is given for them.
 
 ![rom_array layout](plots/rom_array_layout.png)
 
 ## Plots
 
-The plots are written by `make plots` (doc/plots/make_plots.py, which needs matplotlib) and `make layout_png`. The access plot reads the values of the last `signoff run`.
+The plots are written by `make plots` (doc/plots/make_plots.py, which needs matplotlib) and `make layout_png`. The access plot reads the values of the last `signoff run`, and the failure-rate plot reads the model runs at tt, slow and fast, here from `signoff sim signoff/serom.toml model` at each of those corners on commit 2449126. The trip plot runs its own DC sweep of the schematic at tt.

@@ -28,7 +28,9 @@ Each sample is preset to VDD/2 before its measure, so a sample that the run neve
 
 ## Results
 
-The runs used the working tree at commit 1596bec with a private configuration (signoff/serom.toml of that commit plus the bist_abort bench and its rows), on the extracted array with the leaf cells from their schematics:
+In CI, signoff/serom.toml runs the bench at every corner (rows bist_abort and bist_abort_clear) and with 5 fixed-seed mismatch samples at each temperature end at slow (bist_abort_mismatch and bist_abort_clear_mismatch). `signoff run signoff/serom.toml` on commit d160088 (shielded array) found no wrong sample and no output left high at any corner or in any sample.
+
+The first runs, with 10 mismatch samples at each end, used the working tree at commit 1596bec with a private configuration (signoff/serom.toml of that commit plus the bist_abort bench and its rows), on the extracted array with the leaf cells from their schematics:
 
     signoff sim CONFIG bist_abort --corner tt --samples 0 -j 1 --out build/signoff/abort_tt
     signoff sim CONFIG bist_abort --corner slow --samples 10 --at temp=-40,125 -j 2 --out build/signoff/abort_mismatch
@@ -48,4 +50,4 @@ At tt, BIST_SEL fell 1.32 ns after the rise of the aborted cycle, BIST_A1 cleare
 
 As a check of the bench, a copy of the tt run deck in which BIST_START never falls gave errors = 26 and clear_errors = 18, because the self-test went on reading addresses 3 to 7 in place of the A pins.
 
-No failure was met.
+No failure was met in either set of runs.

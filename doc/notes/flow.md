@@ -54,7 +54,7 @@ The SDC keeps the clock period as a literal number on the create_clock line, bec
 
 ## Results
 
-Two runs of `python3 flow/run_flow.py` on the working tree above commit 1596bec gave the same figures, and their final DEF and netlist were identical byte for byte. One ran in the project checkout with build/flow emptied, the other in a fresh clone with no build folder, each with an empty HOME and NUM_CORES=2.
+Two runs of `python3 flow/run_flow.py` on the working tree above commit 1596bec gave the same figures, and their final DEF and netlist were identical byte for byte. The flow bench of `signoff run signoff/serom.toml` on commit d160088 gave the same three figures again. One ran in the project checkout with build/flow emptied, the other in a fresh clone with no build folder, each with an empty HOME and NUM_CORES=2.
 
 | Figure | Value |
 |---|---|

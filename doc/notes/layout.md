@@ -10,15 +10,15 @@ which runs Magic in batch on the committed script with the kit's magicrc and wri
 
 ## The drawing
 
-Wordlines run across in poly and bitlines run up in Metal2, with column c at 1.34 um + 0.71 um c from the left edge. Each pair of rows is mirrored about a horizontal N+ ground diffusion, which has a contact at every column under its VSS strap in Metal1. A cell is a 0.30 um wide diffusion from that ground diffusion across its wordline to a drain contact, and the transistor forms where the wordline crosses it. Rows 2k-1 and 2k share their drain contacts, and a drain contact with its Metal1 pad and Via1 is drawn only where at least one of its two cells exists. An empty cell has no diffusion under its gate.
+Wordlines run across in poly and bitlines run up in Metal2, with column c at 1.34 um + 0.82 um c from the left edge, and a grounded Metal2 shield halfway between every two bitlines. Each pair of rows is mirrored about a horizontal N+ ground diffusion, which has a contact at every column under its VSS strap in Metal1. A cell is a 0.30 um wide diffusion from that ground diffusion across its wordline to a drain contact, and the transistor forms where the wordline crosses it. Rows 2k-1 and 2k share their drain contacts, and a drain contact with its Metal1 pad and Via1 is drawn only where at least one of its two cells exists. An empty cell has no diffusion under its gate.
 
 | Pitch or size | Value | Set by |
 |---|---|---|
-| column pitch | 0.71 um | precharge actives of 0.50 um at the 0.21 um active space (Act.b) |
+| column pitch | 0.82 um | bitline, shield and two 0.21 um Metal2 spaces (M2.b); the precharge actives alone would allow 0.71 um |
 | row pitch | 0.57 um (1.14 um a pair) | contact 0.16 um, 0.14 um to the gate, gate 0.13 um, 0.14 um to the next contact |
 | cell | W 0.30 um, L 0.13 um | the schematic |
 | precharge PMOS | W 0.50 um, L 0.13 um | the schematic |
-| bitline | Metal2, 0.20 um wide, 0.51 um space | Via1 and M2.a |
+| bitline and shield | Metal2, 0.20 um wide, 0.21 um space | Via1 and M2.a |
 | ground and tie straps | Metal1, 0.26 um | contact enclosure on all sides |
 | drain pad | Metal1, 0.31 um square | 0.09 um2 minimum Metal1 area (M1.d) |
 
@@ -29,6 +29,7 @@ The precharge row sits above the array in an N-well. Its 16 PMOS share a VDD dif
 | Element | Purpose |
 |---|---|
 | grounded Metal2 line outside BL0 and outside BL15 | the edge bitlines see a neighbour at the same spacing as the inner ones, and its Via1 at every ground strap also joins the VSS straps |
+| grounded Metal2 shield between every two bitlines, with a Via1 on every VSS strap | a bitline that holds its level is not pulled down by falling neighbours |
 | dummy gate lines below row 0 and above row 15, tied to VSS | WL0 and WL15 see a poly neighbour at the same spacing as the inner wordlines |
 | ground diffusion, contacts and straps carried out to the dummy columns | the edge cells see the same diffusion on both sides |
 | P+ substrate tie below the array and between the array and the N-well | ties the substrate, and with it the body of every cell, to VSS within 5.0 um of every N+ diffusion (LU.b allows 20 um) |
@@ -48,39 +49,43 @@ The ports are made in the order of the schematic's subcircuit, and the extractio
 
 ## Sign-off results
 
-These figures come from `signoff run signoff/serom_array.toml` on commit a923cab with the default content, which took 21 s of wall time on 8 cores, the planted fault included.
+These figures come from `signoff run signoff/serom_array.toml` on commit d160088 with the default content, the planted fault included.
 
 | Check or figure | Result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation (density and antenna rules not run) |
 | LVS, Magic and netgen | 159 devices (143 cells, 16 precharge) and 35 ports match |
-| rom_array.area_um2 | 168.05 um2 (13.16 by 12.77 um) |
-| rom_array.wiring_fF | 53.69 fF, capacitance only |
-| droop_array (array.droop_mv), fast, 1.32 V, 125 C | 4.82 mV, limit 100 mV |
-| array.overshoot_mv | 32.3 mV |
-| array.dip_mv | 347.6 mV |
+| rom_array.area_um2 | 191.93 um2 (15.03 by 12.77 um) |
+| rom_array.wiring_fF | 122.52 fF, capacitance only |
+| droop_array (array.droop_mv), fast, 1.32 V, 125 C | 4.68 mV, limit 100 mV |
+| array.overshoot_mv | 20.3 mV |
+| array.dip_mv | 17.7 mV |
 
 The array bench drives PCLK through 200 ohm and every wordline through 1 kohm, with 100 ps edges, and loads every bitline with its rom_keeper. WL10 rises 0.15 ns after PCLK, so BL9 (no cell in row 10) holds against the leakage of its fifteen off cells while BL8 and BL10 fall. Droop is the fall of BL9 from its level 0.1 ns before the 50% point of PCLK to its level 10 ns after it. The bench prints 1000 mV instead when BL9 was not precharged to 90% of VDD or when either neighbour is still above VDD/2 at the end.
 
 ## Bitline capacitance
 
-The extracted wiring capacitance of a bitline is 2.97 to 3.55 fF (pex of `signoff run signoff/serom_array.toml`), and about 2.4 fF of it is coupling to the two neighbouring lines. The drain junctions of the cells and contacts come on top of it, so the spread between bitlines follows each bitline's own cells. BL15 carries about 0.1 fF less wiring than BL3, which has the same cells, because the grounded dummy line beside it carries no drain pads.
+The extracted wiring capacitance of a bitline is 6.11 to 6.64 fF (extraction of `signoff run signoff/serom.toml` on commit d160088, read by the model), and only 0.10 to 0.33 fF of it couples to other bitlines. The rest goes to the shields and the ground straps. The drain junctions of the cells and contacts come on top of it, so the spread between bitlines follows each bitline's own cells.
 
-| Bitline | Cells | Drain contacts | Wiring |
+| Bitline | Cells | Wiring | Coupling to other bitlines |
 |---|---|---|---|
-| BL0 | 8 | 6 | 3.12 fF |
-| BL3 | 8 | 5 | 3.08 fF |
-| BL7 | 16 | 9 | 3.55 fF |
-| BL9 | 15 | 9 | 3.55 fF |
-| BL15 | 8 | 5 | 2.97 fF |
+| BL0 | 8 | 6.25 fF | 0.13 fF |
+| BL3 | 8 | 6.18 fF | 0.23 fF |
+| BL7 | 16 | 6.64 fF | 0.33 fF |
+| BL9 | 15 | 6.64 fF | 0.33 fF |
+| BL15 | 8 | 6.11 fF | 0.10 fF |
 
-## Coupling dip on a held bitline
+## Bitline shields
 
-Because about a third of a bitline's capacitance is coupling to its neighbours, BL9 dips 348 mV (26% of VDD) below its precharged level while BL8 and BL10 fall, with only the keeper as its load. The keeper restores it within the 10 ns, so the droop figure is not affected. In the core, the column tree adds the sense node to the selected bitline and the feedback PMOS holds it. The read bench on the extracted array reads the lone 0 of word 41 right at every corner, and so do the margin decks, whose lower trip point leaves a 0 more room. Without the keeper the dip stays: the core's droop bench gives 320 mV at fast, which misses the stretch row. Grounded Metal2 shields between the bitlines would need a column pitch of 0.82 um, and are not drawn.
+The array was first drawn at a 0.71 um pitch with nothing between the bitlines. About 2.4 fF of a bitline's 3.0 to 3.6 fF of wiring was then coupling to its two neighbours, and BL9 dipped 348 mV (26% of VDD) below its precharged level while BL8 and BL10 fell. The keeper restored it within the 10 ns, but without the keeper the core's droop bench gave 320.2 mV at fast (`signoff run signoff/serom.toml` on commit a923cab), which missed the 100 mV stretch row.
+
+A grounded Metal2 shield now runs between every two bitlines, which takes the pitch to 0.82 um and the area from 168.05 to 191.93 um2. On commit d160088 the droop without the keeper is 39.9 mV, the dip on the array alone 17.7 mV, and the droop with the keeper 4.71 mV. The shields double the wiring capacitance of a bitline, so the worst access at slow rose from 1.843 to 1.934 ns, still within the 2.0 ns stretch row. The margin read's healthy limit at slow, 125 C moved from between 1.60 and 1.65 ns to between 1.70 and 1.75 ns (short margin read of word 63), which leaves 0.15 ns below the 1.9 ns high time, and 10 fixed-seed mismatch samples of that read at 1.9 ns all passed.
 
 ## Planted layout fault
 
-tests/faults/contact_gate_space.patch makes the layout writer space contacts from the next gate by the 0.11 um minimum instead of 0.14 um, which also shrinks the row pitch. A whole run of the configuration reports it through DRC with 253 Gat.d violations, where diffusion edges now lie 0.04 um from a gate line.
+tests/faults/contact_gate_space.patch makes the layout writer space contacts from the next gate by the 0.11 um minimum instead of 0.14 um, which also shrinks the row pitch. A whole run of the configuration reports it through DRC (253 Gat.d violations on commit a923cab), where diffusion edges now lie 0.04 um from a gate line.
+
+tests/faults/weak_cell.patch draws the cell of word 63, bit 1 beside the array with a 2.00 um channel. Its coordinates follow the shielded array, so the patch was written again for the 0.82 um pitch.
 
 ## Failures met and their fixes
 

@@ -5,7 +5,7 @@ The macro model (rtl/serom_macro.sv) is a behavioural view of the whole macro fo
 | Parameter | Default | Meaning |
 |---|---|---|
 | CONTENT_FILE | content/serom.hex | content read by $readmemh, overridden by the plusarg +serom_content=FILE |
-| ACCESS_NS | 1.843 | CLK rise to valid DOUT in ns, the worst extracted access (slow, 1.08 V, -40 C, `signoff run signoff/serom.toml` on commit a923cab) |
+| ACCESS_NS | 1.934 | CLK rise to valid DOUT in ns, the worst extracted access (slow, 1.08 V, -40 C, `signoff run signoff/serom.toml` on commit d160088) |
 
 The model's memory array is `memory`, so a testbench can plant faults through the hierarchy. The product has no fault switch.
 
@@ -47,7 +47,7 @@ serom_bist needed no change. Every flop is assigned in the clear branch, and bis
 
 ## Results
 
-The last run was `python3 tests/logic/run_logic.py` from the project root, on commit 1596bec with the logic bench files not yet committed.
+The first runs were `python3 tests/logic/run_logic.py` from the project root, on commit 1596bec with the logic bench files not yet committed. The logic bench of `signoff run signoff/serom.toml` on commit d160088 gave the same figures, and the fault stage of that run caught misr_low_bits with 532 failed checks over both contents.
 
 | Run | Checks | Failed |
 |---|---|---|

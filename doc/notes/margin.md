@@ -20,19 +20,29 @@ Reading in address order and then in the mission deck's order (0, 63, 1, 62, ...
 
 ## CLK high time
 
-The high time is set from the held DOUT of the healthy array at slow, 1.08 V, 125 C, which is the slowest process at the tester's condition. Word 63, bit 1 is the slowest read, because row 15 holds all ones (the heaviest wordline) and column 7 has a cell in every row (the heaviest bitline).
+The high time is set at slow, 1.08 V, 125 C, which is the slowest process at the tester's condition. Word 63, bit 1 is the slowest read, because row 15 holds all ones (the heaviest wordline) and column 7 has a cell in every row (the heaviest bitline).
+
+The read-path model (doc/notes/model.md) gives the window at that corner. `make model_screen` on commit d160088 runs the model bench with `signoff sim signoff/serom.toml model --corner slow --at temp=125` and checks the window with model/check_screen.py:
+
+| Figure | Value |
+|---|---|
+| healthy read, 50% point of the margin read's failure rate against CLK high time | 1.721 ns |
+| shortest high time at which a healthy read fails at most once in 10^9 (screen_high_min_ns) | 1.735 ns |
+| cell current at which the mission access reaches 3.0 ns, as a share of a healthy cell's | 26% |
+| longest high time at which that cell still fails at least 1 - 10^-9 of its margin reads (screen_high_max_ns) | 2.903 ns |
+
+The transistors bracket the healthy limit in the same place. Each row below is `signoff sim CONFIG margin_short --corner slow --at temp=125` on a deck written by `python3 benches/read_gen.py content/serom.hex --short --high H`, with a private configuration that holds the library and array of signoff/serom.toml, on a copy of commit d160088.
 
 | CLK high time | Healthy array, short margin deck at slow, 1.08 V, 125 C, extracted array |
 |---|---|
-| 1.5 ns | 4 wrong words |
-| 1.6 ns | none |
-| 1.7 ns | none |
+| 1.65 ns | 4 wrong words |
+| 1.70 ns | 2 wrong words |
+| 1.75 ns | none |
+| 1.80 ns | none |
 
-The margin read uses 1.6 ns plus a 0.3 ns guard band, 1.9 ns. Each row above is `signoff sim CONFIG margin_short --corner slow` on a deck written by `python3 benches/read_gen.py content/serom.hex --short --high H`, with a private configuration equal to signoff/serom.toml but with the corner at 125 C, on the extracted array of the committed layout.
+The margin read keeps its 1.9 ns, which lies 0.17 ns above the model's healthy limit, 0.15 ns above the transistors' and 1.0 ns below the model's weak-cell limit. At 1.9 ns a fixed-seed mismatch run of the short margin deck at slow, 1.08 V, 125 C (10 samples, `--samples 10`) read every word right in every sample.
 
-A first value of 2.1 ns came from the same search on the schematic with estimated wire loads (1.7 ns failed, 1.8 ns passed). The extracted bitlines are lighter, so the search was repeated on the extraction and the guard band kept at 0.3 ns.
-
-At 1.9 ns a fixed-seed mismatch run of the short margin deck at slow, 1.08 V, 125 C (10 samples, `--samples 10`) read every word right in every sample.
+The 1.9 ns was first set before the model existed, from the same transistor search on the array without shields, where 1.60 ns failed and 1.65 ns passed (on commit 1596bec; an earlier search on a923cab had passed at 1.6 ns, so that point sits right on the edge). 1.6 ns plus a 0.3 ns guard band gave 1.9 ns. A first value of 2.1 ns came from the same search on the schematic with estimated wire loads (1.7 ns failed, 1.8 ns passed). On the array without shields the model put the healthy 50% point at 1.634 ns, between the same two transistor runs.
 
 ## Weak cell
 
@@ -41,9 +51,9 @@ The planted weak cell (tests/faults/weak_cell.patch) stands for a cell whose dri
 | Weak cell | Mission access, slow, 1.08 V, 125 C | Short margin deck, 1.9 ns |
 |---|---|---|
 | 0.15 um wide cell drawn in place | not run | no wrong word at any corner |
-| 1.30 um channel beside the array | 2.881 ns | 3 wrong words at tt, slow, sf and fs, none at fast |
-| 2.00 um channel beside the array (the planted fault) | 3.635 ns | 3 wrong words at every corner |
+| 1.30 um channel beside the array | 3.224 ns | 3 wrong words at every corner |
+| 2.00 um channel beside the array (the planted fault) | DOUT never rises within the high phase | 3 wrong words at every corner |
 
-A cell of half the width read only about 70 ps later than a healthy one, because the wordline rise and the tree take much of the read, so it was not a useful test of the screen. The 1.30 um channel, which the schematic fault used, reads in 2.881 ns on the extracted array and meets the 3.0 ns access, so the screen rejects it while the mission rows would pass it. The planted fault uses 2.00 um, which misses 3.0 ns in mission mode. In CI it must fail the short margin row. A fault on the access row was also run once (it failed the access row at slow, -40 C, where the weak cell's DOUT never rose in the access window), but it reruns ten access runs and took 638 s of the fault stage of `signoff run signoff/serom.toml` on commit a923cab, against 63 s for the fault on the short margin row, so it is not part of CI. At fast the 1.30 um cell reads inside the margin window, as any fixed high time set for the slowest process allows, and such a part still meets its access time in the field.
+A cell of half the width read only about 70 ps later than a healthy one, because the wordline rise and the tree take much of the read, so it was not a useful test of the screen. The 1.30 um channel, which the schematic fault used, read in 2.881 ns on the array without shields and met the 3.0 ns access, so the screen rejected a part that the mission rows would pass. The planted fault uses 2.00 um, which misses 3.0 ns in mission mode. In CI it must fail the short margin row. A fault on the access row was also run once (it failed the access row at slow, -40 C, where the weak cell's DOUT never rose in the access window), but it reruns ten access runs and took 638 s of the fault stage of `signoff run signoff/serom.toml` on commit a923cab, against 63 s for the fault on the short margin row, so it is not part of CI. 
 
-The access figures are from `signoff sim CONFIG access --corner slow` with the patched layout; the margin figures from the short margin deck at 1.9 ns at each corner at 1.08 V and 125 C.
+The table is from copies of commit d160088, the shielded array. The access figures are from `signoff sim signoff/serom.toml access --corner slow --at temp=125 --samples 0` with the patched layout, and the margin figures from the short margin deck at 1.9 ns at each corner at 1.08 V and 125 C. On the array without shields (commit a923cab) the 1.30 um cell read in 2.881 ns and met 3.0 ns, the screen rejected it at tt, slow, sf and fs but not at fast, and the 2.00 um cell read in 3.635 ns. The shields add bitline capacitance, so both weak cells now miss 3.0 ns and fail the screen at every corner. The model's weak cell for 3.0 ns carries 26% of a healthy cell's current at slow, 125 C.

@@ -60,3 +60,28 @@ The tester reads every word in margin mode at 1.08 V and 125 C and judges the he
 | negative tree capacitance | the cell current of the tree block was averaged from the wordline edge, the bitline block's from 0.9 VDD | both average from 0.9 VDD down to the trip |
 | 52 mV of noise in margin mode | .noise solved the margin sense inverter on its tripped branch, where the gain from SN is small | bias 10 mV above the falling trip with SO started low |
 | a weak margin read did not finish | the tree block kept the wordline high for 3.5 ns, shorter than a 2 um cell's margin read once the follower was drawn shorter | the wordline stays high for 6.5 ns |
+
+## Results
+
+`signoff run signoff/serom.toml` on commit d160088 ran the model at every corner, at the corner's own temperature. The model_agreement row holds the error.
+
+| Corner | Model access | Transistor access | Error | C_BL(N) | Cell current | Tree delay, mission | Trip sigma, mission | Noise, mission (estimate) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.164 ns | 1.171 ns | 0.58% | 9.33 fF + 0.260 fF N | 108.6 uA | 0.203 ns | 5.57 mV | 0.87 mV |
+| slow | 1.912 ns | 1.934 ns | 1.17% | 8.90 fF + 0.283 fF N | 60.3 uA | 0.339 ns | 6.08 mV | 1.22 mV |
+| fast | 0.854 ns | 0.852 ns | 0.26% | 9.59 fF + 0.255 fF N | 144.6 uA | 0.156 ns | 5.94 mV | 0.89 mV |
+| sf | 1.524 ns | 1.526 ns | 0.17% | 9.14 fF + 0.278 fF N | 66.0 uA | 0.302 ns | 5.67 mV | 0.98 mV |
+| fs | 1.464 ns | 1.476 ns | 0.85% | 9.06 fF + 0.268 fF N | 89.3 uA | 0.241 ns | 5.50 mV | 0.93 mV |
+
+The model picks bit 1 (column 7, 16 cells) as the worst bit at every corner, and so do the transistors. The same bench on the array without shields (working tree of commit 1596bec) gave errors of 0.20 to 1.31%.
+
+### Checks against the transistors outside CI
+
+| Check | Model | Transistors | Run |
+|---|---|---|---|
+| healthy margin read of word 63 at slow, 1.08 V, 125 C, CLK high time at the 50% point | 1.721 ns | fails at 1.70 ns, passes at 1.75 ns | `make model_screen` and the short margin deck with other high times, on commit d160088 |
+| the same, array without shields | 1.634 ns | fails at 1.60 ns, passes at 1.65 ns | working tree of commit 1596bec |
+| mission access with the 2.00 um weak cell at slow, 125 C | 3.73 ns | DOUT never rises within the 4 ns high phase | commit d160088, weak cell drawn in a copy |
+| the same, array without shields | 3.31 ns | 3.635 ns | 1596bec and a923cab |
+
+The model reads the weak cell about 9% fast on the array without shields, and faster than the transistors on the shielded one. The tree block simulates that very cell, so the gap lies in how the block differs from the core around a slow read. Its cause was not isolated. The screen window keeps a margin of 1.0 ns on the weak side, more than that error.

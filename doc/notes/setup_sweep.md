@@ -16,24 +16,24 @@ which runs
 
 ## Results
 
-The sweep below ran on commit 1596bec, on the extracted array with the leaf cells from their schematics, at ss, 1.08 V and 125 C, without mismatch.
+The sweep below ran on commit d160088 (the array with grounded shields between the bitlines), on the extracted array with the leaf cells from their schematics, at ss, 1.08 V and 125 C, without mismatch. The same sweep on commit 1596bec, before the shields were drawn, gave the same pass and fail pattern with an access of 1.811 ns.
 
 | Setup | check_errors | access_ns | Result |
 |---|---|---|---|
-| 0.1 ns | 32 | 17.796 | fail |
-| 0.2 ns | 8 | 1.811 | fail |
-| 0.3 ns | 0 | 1.811 | pass |
-| 0.4 ns | 0 | 1.811 | pass |
-| 0.5 ns | 0 | 1.811 | pass |
-| 0.6 ns | 0 | 1.811 | pass |
-| 0.7 ns | 0 | 1.811 | pass |
-| 0.8 ns | 0 | 1.811 | pass |
-| 0.9 ns | 0 | 1.811 | pass |
-| 1.0 ns | 0 | 1.811 | pass |
+| 0.1 ns | 32 | 17.889 | fail |
+| 0.2 ns | 8 | 1.903 | fail |
+| 0.3 ns | 0 | 1.903 | pass |
+| 0.4 ns | 0 | 1.903 | pass |
+| 0.5 ns | 0 | 1.903 | pass |
+| 0.6 ns | 0 | 1.903 | pass |
+| 0.7 ns | 0 | 1.903 | pass |
+| 0.8 ns | 0 | 1.903 | pass |
+| 0.9 ns | 0 | 1.903 | pass |
+| 1.0 ns | 0 | 1.903 | pass |
 
 The smallest passing setup is 0.3 ns, so the datasheet's 0.5 ns keeps 0.2 ns of margin at slow and 125 C. Every setup of 0.5 ns or more passes.
 
-At 0.2 ns the eight wrong samples are all four DOUT bits of the idle cycle at rise 10, at both check times (found by printing each wrong sample from a copy of the 0.2 ns run deck). EN fell 0.2 ns before that rise, but the enable latch still took it as high, so the cycle read a word instead of holding DOUT. The address setup cases still read correctly at 0.2 ns, so EN sets the limit. Its path has three inverters after the enable NOR, which hold a change of EN 0.1 ns after the rise off the latch, and these cost setup time. At 0.1 ns the address cases fail as well. The access_ns of 17.796 ns there is a later DOUT edge that the measure found after a failed read, and check_errors is the figure to trust for that run.
+At 0.2 ns the eight wrong samples are all four DOUT bits of the idle cycle at rise 10, at both check times (found by printing each wrong sample from a copy of the 0.2 ns run deck). EN fell 0.2 ns before that rise, but the enable latch still took it as high, so the cycle read a word instead of holding DOUT. The address setup cases still read correctly at 0.2 ns, so EN sets the limit. Its path has three inverters after the enable NOR, which hold a change of EN 0.1 ns after the rise off the latch, and these cost setup time. At 0.1 ns the address cases fail as well. The access_ns of 17.889 ns there is a later DOUT edge that the measure found after a failed read, and check_errors is the figure to trust for that run.
 
 access_ns does not move with setup, because the worst read is the read after word 0 at rise 1, which does not use the setup parameter.
 
