@@ -95,7 +95,7 @@ The drawn array (signoff/serom_array.toml, SIGNOFF PASS on commit d160088) is DR
 
 The read-path model (model/) builds the access time from block simulations at each corner and agrees with the transistors within 0.17 to 1.17%. Its figures are labelled as the model's in the datasheet, which also gives its trip sigma, noise estimate and failure rate against the clock, and the margin screen that it sets. The other rows above come from transistors, except the logic and flow rows. The logic rows come from the Icarus bench around the behavioural macro model (rtl/serom_macro.sv) and the reset test, and the flow rows from serom_bist through the stock OpenROAD flow (flow/run_flow.py).
 
-The fault stage of each configuration plants these faults in a copy of the project, and each must be caught:
+The fault stage of each configuration plants these faults in a copy of the project, and each must be caught. `bash .ci/run` on commit f220021 caught all five, and both configurations ended SIGNOFF PASS:
 
 | Fault | Slip | Caught by |
 |---|---|---|

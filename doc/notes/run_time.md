@@ -31,6 +31,10 @@ The same run on commit 7feeb12, with the long pattern benches at a relative tole
 
 The fault stage of the same run took 642 s, because the faults run side by side and the longest, a weak cell planted against the access row, reran ten access runs (638 s). That fault is no longer part of CI, which leaves the fault on the short margin row (63 s) and the one on the trip row (8 s). `signoff run signoff/serom_array.toml` took 21 s.
 
+## Sign-off run time with the model
+
+`signoff run signoff/serom.toml` on commit d160088 spent 1050 s in the spec check on 8 cores. In the CI run on commit f220021 the model bench took 81 s of one thread at slow: 14 s for the decoder block, 22 s for the 20 seeded trip runs, 29 s for the select group of column trees, 13 s for the whole-core reference read and a few seconds for the rest. The abort case takes about 60 s a run, and the flow about 75 s on two threads. The logic bench takes under a second.
+
 ## CI wall time
 
 `bash .ci/run` prints the wall time of `make test` as its last line but one. Its wall time on a clean clone with an empty HOME is recorded here after each change that moves it.
@@ -39,3 +43,4 @@ The fault stage of the same run took 642 s, because the faults run side by side 
 |---|---|---|
 | 8c7768e | 20 min 38 s (115 min of CPU) | schematic with wire estimates, two weak-cell faults on the 64-word margin bench and the access bench |
 | 2f447f0 | 19 min 33 s (make test 1165 s: spec check 1057 s, faults 48 s) | extracted array, long pattern benches at reltol 1e-3, faults on the short margin deck and the trip bench; values.csv equal to that of the sign-off run on a923cab |
+| f220021 | 20 min 56 s (make test 1250 s: spec check 1010 s, faults 188 s) | shielded array, with the model bench at every corner, the abort case at every corner and under mismatch, the logic bench and the flow; the fault stage now runs the model at slow, 125 C twice for margin_follower_length; values.csv equal to that of the sign-off run on d160088 |
