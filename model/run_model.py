@@ -38,6 +38,8 @@ def say(text):
 # run folder
 
 def spiceinit():
+    if "PDK_ROOT" not in os.environ:
+        raise model.ModelError("PDK_ROOT is not set")
     osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
@@ -117,23 +119,16 @@ def param_lines(values, control=()):
 def cell_junction(netlist):
     """Mean bitline-side drain area and perimeter of the extracted cells."""
     areas, perimeters = [], []
-    inside = False
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == "rom_array":
-            inside = True
-            continue
-        if inside and words[0].lower() == ".ends":
-            break
-        if not inside or "sg13_lv_nmos" not in words:
+    for line, words in model.subckt_lines(netlist, "rom_array"):
+        if "sg13_lv_nmos" not in words:
             continue
         drain, source = words[1], words[3]
         params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
         side = "d" if drain.startswith("BL") else "s" if source.startswith("BL") else None
         if side is None:
             continue
+        if f"a{side}" not in params or f"p{side}" not in params:
+            raise model.ModelError(f"cell device without its bitline junction: {line!r}")
         areas.append(model.spice_number(params[f"a{side}"]))
         perimeters.append(model.spice_number(params[f"p{side}"]))
     if not areas:
@@ -141,21 +136,23 @@ def cell_junction(netlist):
     return sum(areas) / len(areas), sum(perimeters) / len(perimeters)
 
 
+def wire_estimate(text, instance, net, owner):
+    """Value of one cparasitic wire estimate in a hand-written netlist."""
+    match = re.search(rf"^{instance} {net} VSS cparasitic C=(\S+)", text, re.M)
+    if not match:
+        raise model.ModelError(f"{owner} has no wire estimate {instance} on {net}")
+    return model.spice_number(match.group(1))
+
+
 def wire_estimates(text):
     """Bitline stub and sense node wire estimates of serom_datapath."""
-    stub = re.search(r"^Xwbl0 BL0 VSS cparasitic C=(\S+)", text, re.M)
-    sense = re.search(r"^Xwsn0 SN0 VSS cparasitic C=(\S+)", text, re.M)
-    if not stub or not sense:
-        raise model.ModelError("serom_datapath has no bitline stub or sense wire estimate")
-    return model.spice_number(stub.group(1)), model.spice_number(sense.group(1))
+    return (wire_estimate(text, "Xwbl0", "BL0", "serom_datapath"),
+            wire_estimate(text, "Xwsn0", "SN0", "serom_datapath"))
 
 
 def select_estimate(text):
     """Select line wire estimate of rom_rowdec."""
-    match = re.search(r"^Xws0 S0 VSS cparasitic C=(\S+)", text, re.M)
-    if not match:
-        raise model.ModelError("rom_rowdec has no select wire estimate")
-    return model.spice_number(match.group(1))
+    return wire_estimate(text, "Xws0", "S0", "rom_rowdec")
 
 
 def select_group(mode, wire, junction, sense_wire, select_wire, cells=16):
@@ -194,7 +191,7 @@ def select_group(mode, wire, junction, sense_wire, select_wire, cells=16):
     return text
 
 
-def column_lines(name, cells, wire, junction, cell_length="0.13u", gate="WL"):
+def column_lines(name, cells, wire, junction, cell_length=serom_gen.CELL_L):
     """A bitline of `cells` cells, the first on, with precharge, keeper and wire."""
     area, perimeter = junction
     width = serom_gen.CELL_W
@@ -204,7 +201,7 @@ def column_lines(name, cells, wire, junction, cell_length="0.13u", gate="WL"):
         f"XPRE_{name} BL_{name} PCLK VDD VDD sg13_lv_pmos w={serom_gen.PRECHARGE_W} l={serom_gen.PRECHARGE_L}",
         f"XKEEP_{name} BL_{name} VDD VSS rom_keeper",
         f"CWIRE_{name} BL_{name} VSS {wire:.4g}",
-        f"XCELL_{name}_0 BL_{name} {gate} SRC_{name} VSS " + device.format(length=cell_length),
+        f"XCELL_{name}_0 BL_{name} WL SRC_{name} VSS " + device.format(length=cell_length),
         f"VCELL_{name} SRC_{name} VSS 0",
     ]
     for index in range(1, cells):
@@ -295,8 +292,7 @@ def build(runner, vdd, netlist, words):
     say("model: tree block")
     lines = "".join(select_group(mode, reference_wire, junction, sense_wire, select_wire) for mode in MODES)
     values = dict(timing, c_sense_wire=sense_wire, trip_mission=trip["trip_mission"],
-                  trip_margin=trip["trip_margin"], trip_weak_mission=trip["trip_mission"],
-                  trip_weak_margin=trip["trip_margin"], slope_band=0.02,
+                  trip_margin=trip["trip_margin"], slope_band=0.02,
                   t_wordline_off=t_wordline + 6.5e-9, t_precharge=t_wordline + 6.4e-9, t_stop=t_wordline + 11e-9)
     names = ["precharge_bitline_ns"]
     for kind in ("", "weak_"):
@@ -304,42 +300,40 @@ def build(runner, vdd, netlist, words):
             names += [f"{name}_{kind}{mode}" for name in ("bitline_ns", "bitline_start_ns", "sense_node_ns",
                                                           "current_ua", "sense_ns", "latch_ns", "dout_ns",
                                                           "slope_v_per_ns")]
-    control = ("trip_mission", "trip_margin", "trip_weak_mission", "trip_weak_margin", "slope_band", "t_stop")
+    control = ("trip_mission", "trip_margin", "slope_band", "t_stop")
     tree = runner.run("tree", names, param_lines(values, control), extra={"columns.spice": lines})
-    tree_capacitance, tree_lag, sense = {}, {}, {}
+    tree_capacitance, tree_lag = {}, {}
     for mode in MODES:
         level = trip[f"trip_{mode}"]
         loaded = model.discharge_capacitance(tree[f"current_ua_{mode}"] * 1e-6, tree[f"bitline_start_ns_{mode}"] * 1e-9,
                                              tree[f"bitline_ns_{mode}"] * 1e-9, 0.9 * vdd, level)
         tree_capacitance[mode] = loaded - model.bitline_capacitance(max(CELL_COUNTS), fixed, per_cell)
         tree_lag[mode] = (tree[f"sense_node_ns_{mode}"] - tree[f"bitline_ns_{mode}"]) * 1e-9
-        for stage in ("sense", "latch", "dout"):
-            sense[f"{stage}_ns_{mode}"] = tree[f"{stage}_ns_{mode}"]
         figures[f"tree_capacitance_ff_{mode}"] = tree_capacitance[mode] * 1e15
         figures[f"tree_delay_ns_{mode}"] = tree_lag[mode] * 1e9
-        figures[f"sense_delay_ns_{mode}"] = sense[f"sense_ns_{mode}"]
-        figures[f"dout_delay_ns_{mode}"] = sense[f"dout_ns_{mode}"]
+        figures[f"sense_delay_ns_{mode}"] = tree[f"sense_ns_{mode}"]
+        figures[f"dout_delay_ns_{mode}"] = tree[f"dout_ns_{mode}"]
 
     # noise at the trip point, over the band of one read
     say("model: noise block, an estimate")
     values = {"trip_mission": trip["trip_mission"], "trip_margin": trip["trip_margin"],
               "margin_offset": MARGIN_NOISE_OFFSET, "vdd": vdd}
     for mode in MODES:
-        values[f"band_{mode}"] = 1 / (2 * sense[f"sense_ns_{mode}"] * 1e-9)
+        values[f"band_{mode}"] = 1 / (2 * tree[f"sense_ns_{mode}"] * 1e-9)
     noise = runner.run("noise", ["noise_uv_mission", "noise_uv_margin"],
                        param_lines(values, ("band_mission", "band_margin")))
 
     # access budget of each bit, and its failure rate against the clock
-    clock_path = (decoder["wlen_ns"] + decoder["wordline_ns"]) * 1e-9
+    wlen, wordline = decoder["wlen_ns"] * 1e-9, decoder["wordline_ns"] * 1e-9
     access, needed, sigma = {}, {}, {}
     for mode in MODES:
         trip_level = trip[f"trip_{mode}"]
         for bit, (column, cells, wire) in columns.items():
             load = model.bitline_capacitance(cells, fixed, per_cell) + (wire - reference_wire) + tree_capacitance[mode]
             sense_node = model.sense_node_time(cell_onset, load, vdd, trip_level, cell_current, tree_lag[mode])
-            access[(mode, bit)] = model.access_time(clock_path, 0, sense_node,
-                                                   (sense[f"sense_ns_{mode}"] + sense[f"dout_ns_{mode}"]) * 1e-9)
-            needed[(mode, bit)] = clock_path + sense_node + (sense[f"sense_ns_{mode}"] + sense[f"latch_ns_{mode}"]) * 1e-9
+            access[(mode, bit)] = model.access_time(wlen, wordline, sense_node,
+                                                   (tree[f"sense_ns_{mode}"] + tree[f"dout_ns_{mode}"]) * 1e-9)
+            needed[(mode, bit)] = wlen + wordline + sense_node + (tree[f"sense_ns_{mode}"] + tree[f"latch_ns_{mode}"]) * 1e-9
         sigma[mode] = model.timing_sigma(trip_sigma[mode], noise[f"noise_uv_{mode}"] * 1e-6,
                                          tree[f"slope_v_per_ns_{mode}"] * 1e9)
         figures[f"trip_{mode}_mv"] = trip_level * 1e3
@@ -353,9 +347,10 @@ def build(runner, vdd, netlist, words):
     precharge_tau = model.precharge_time_constant(tree["precharge_bitline_ns"] * 1e-9, 0.9 * vdd, vdd)
     precharge_delay = (decoder["precharge_on_ns"] - decoder["precharge_off_ns"]) * 1e-9
 
+    slowest = {mode: model.worst({b: needed[(mode, b)] for b in columns})[1] for mode in MODES}
+
     def rate(mode, high, low):
-        _, slowest = model.worst({b: needed[(mode, b)] for b in columns})
-        one = model.read_one_failure(high, slowest, latch_close, sigma[mode])
+        one = model.read_one_failure(high, slowest[mode], latch_close, sigma[mode])
         zero = model.read_zero_failure(low, precharge_delay, vdd, precharge_tau, trip[f"trip_{mode}"], trip_sigma[mode])
         return model.combined_failure(one, zero)
 
@@ -365,8 +360,7 @@ def build(runner, vdd, netlist, words):
         half_period = lambda period, m=mode: rate(m, period / 2, period / 2)
         figures[f"high_time_ns_{mode}"] = model.shortest_time(high_only, model.TARGET_FAILURE_RATE, 0, 6e-9) * 1e9
         figures[f"period_ns_{mode}"] = model.shortest_time(half_period, model.TARGET_FAILURE_RATE, 0.2e-9, 12e-9) * 1e9
-        _, slowest = model.worst({b: needed[(mode, b)] for b in columns})
-        figures[f"high_time_half_ns_{mode}"] = (slowest - latch_close) * 1e9
+        figures[f"high_time_half_ns_{mode}"] = (slowest[mode] - latch_close) * 1e9
         # 5 ps steps, because a read's timing spread is a few ps
         highs = [0.005 * i for i in range(10, 1201)]
         periods = [0.005 * i for i in range(40, 2401)]
@@ -378,13 +372,13 @@ def build(runner, vdd, netlist, words):
         }
 
     # weak cell: the cell current at which a mission read just misses the access limit
-    lines = {mode: model.inverse_current_line(tree[f"current_ua_{mode}"] * 1e-6, tree[f"sense_node_ns_{mode}"] * 1e-9,
+    weak_lines = {mode: model.inverse_current_line(tree[f"current_ua_{mode}"] * 1e-6, tree[f"sense_node_ns_{mode}"] * 1e-9,
                                               tree[f"current_ua_weak_{mode}"] * 1e-6,
                                               tree[f"sense_node_ns_weak_{mode}"] * 1e-9) for mode in MODES}
     outside = {mode: needed[(mode, reference_bit)] - tree[f"sense_node_ns_{mode}"] * 1e-9 for mode in MODES}
     mission_outside = access[("mission", reference_bit)] - tree["sense_node_ns_mission"] * 1e-9
-    miss_current = model.current_for_time(lines["mission"], ACCESS_LIMIT_NS * 1e-9 - mission_outside)
-    weak_needed = outside["margin"] + model.time_for_current(lines["margin"], miss_current)
+    miss_current = model.current_for_time(weak_lines["mission"], ACCESS_LIMIT_NS * 1e-9 - mission_outside)
+    weak_needed = outside["margin"] + model.time_for_current(weak_lines["margin"], miss_current)
     low, high = model.screen_window(needed[("margin", reference_bit)], weak_needed, latch_close, sigma["margin"],
                                     model.TARGET_FAILURE_RATE)
     figures["weak_current_factor"] = miss_current / (tree["current_ua_mission"] * 1e-6)

@@ -58,10 +58,10 @@ def spice_number(text):
     return value
 
 
-def array_capacitances(netlist, subckt="rom_array"):
-    """Capacitors of the extracted array, as {(node, node): farad} with nodes sorted."""
+def subckt_lines(netlist, subckt):
+    """Lines of one subcircuit of a netlist, split into words, or an error if it is absent."""
     inside = False
-    caps = {}
+    lines = []
     for line in netlist.splitlines():
         words = line.split()
         if not words:
@@ -71,15 +71,24 @@ def array_capacitances(netlist, subckt="rom_array"):
             continue
         if inside and words[0].lower() == ".ends":
             break
-        if inside and words[0][0] in "Cc":
+        if inside:
+            lines.append((line, words))
+    if not inside:
+        raise ModelError(f"no subcircuit {subckt} in the netlist")
+    return lines
+
+
+def array_capacitances(netlist, subckt="rom_array"):
+    """Capacitors of the extracted array, as {(node, node): farad} with nodes sorted."""
+    caps = {}
+    for line, words in subckt_lines(netlist, subckt):
+        if words[0][0] in "Cc":
             match = CAPACITOR.match(line)
             if not match:
                 raise ModelError(f"unreadable capacitor line: {line!r}")
             a, b, value = match.groups()
             key = tuple(sorted((a, b)))
             caps[key] = caps.get(key, 0.0) + spice_number(value)
-    if not inside:
-        raise ModelError(f"no subcircuit {subckt} in the netlist")
     if not caps:
         raise ModelError(f"subcircuit {subckt} has no capacitors, so it is not an extraction")
     return caps

@@ -44,6 +44,10 @@ let inner_margin = v(xlatch_margin.xb)
 let inner_weak_mission = v(xlatch_weak_mission.xb)
 let inner_weak_margin = v(xlatch_weak_margin.xb)
 
+* the weak cells read against the trip point of their mode
+let trip_weak_mission = trip_mission
+let trip_weak_margin = trip_margin
+
 * bitline, sense node, sense output, latch and DOUT of each column
 foreach column mission margin weak_mission weak_margin
   let trip = trip_$column
