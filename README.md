@@ -89,11 +89,11 @@ Access at each corner and temperature end, mission mode:
 From `signoff run signoff/serom.toml` on commit d160088, leaf cells from their schematics and the array from its extraction.
 <!-- end results access -->
 
-The drawn array (signoff/serom_array.toml, SIGNOFF PASS on commit d160088) is DRC clean in the kit's KLayout deck, matches its schematic in LVS (159 devices, 35 ports), holds the droop_array row with 4.68 mV at fast, and covers 191.93 um2 (15.03 by 12.77 um). A grounded Metal2 shield runs between every two bitlines, so a held bitline no longer follows its falling neighbours: the droop without the keeper fell from 320.2 mV to 39.9 mV and meets its stretch row, at a cost of about 90 ps of access at slow. The project's own rule script finds no LU.b or wide-line spacing violation on the drawn array.
+The drawn array (signoff/serom_array.toml, SIGNOFF PASS on commit d160088) is DRC clean in the kit's KLayout deck, matches its schematic in LVS (159 devices, 35 ports), holds the droop_array row with 4.68 mV at fast, and covers 191.93 um2 (15.03 by 12.77 um). A grounded Metal2 shield runs between every two bitlines, so a held bitline no longer follows its falling neighbours. The droop without the keeper at fast fell from 320.2 mV (`signoff run signoff/serom.toml` on commit a923cab, before the shields) to 39.9 mV (the same run on d160088) and meets its stretch row, while the worst access at slow, -40 C rose from 1.843 to 1.934 ns in the same two runs. The project's own rule script (`make rules`, run by `make test` in the CI run on commit f220021) finds no LU.b or wide-line spacing violation on the drawn array.
 
 ![rom_array layout](doc/plots/rom_array_layout.png)
 
-The read-path model (model/) builds the access time from block simulations at each corner and agrees with the transistors within 0.17 to 1.17%. Its figures are labelled as the model's in the datasheet, which also gives its trip sigma, noise estimate and failure rate against the clock, and the margin screen that it sets. The other rows above come from transistors, except the logic and flow rows. The logic rows come from the Icarus bench around the behavioural macro model (rtl/serom_macro.sv) and the reset test, and the flow rows from serom_bist through the stock OpenROAD flow (flow/run_flow.py).
+The read-path model (model/) builds the access time from block simulations at each corner and agrees with the transistors within 0.17% (sf) to 1.17% (slow) in the model_agreement row of the run on d160088. Its figures are labelled as the model's in the datasheet, which also gives its trip sigma, noise estimate and failure rate against the clock, and the margin screen that it sets. The other rows above come from transistors, except the logic and flow rows. The logic rows come from the Icarus bench around the behavioural macro model (rtl/serom_macro.sv) and the reset test, and the flow rows from serom_bist through the stock OpenROAD flow (flow/run_flow.py).
 
 The fault stage of each configuration plants these faults in a copy of the project, and each must be caught. `bash .ci/run` on commit f220021 caught all five, and both configurations ended SIGNOFF PASS:
 

@@ -51,3 +51,5 @@ At tt, BIST_SEL fell 1.32 ns after the rise of the aborted cycle, BIST_A1 cleare
 As a check of the bench, a copy of the tt run deck in which BIST_START never falls gave errors = 26 and clear_errors = 18, because the self-test went on reading addresses 3 to 7 in place of the A pins.
 
 No failure was met in either set of runs.
+
+A waveform of the slow run of commit d160088 (redrawn from its run folder) shows the order that the bench relies on. BIST_START falls 1.0 ns after rise 4 and BIST_SEL 0.35 ns later, while LATN is low and the input latches are closed. BIST_A1 clears about 0.35 ns after the following CLK fall, with a short spike to 1.2 V from the buffer, and LATN rises, opening the latches, about 0.5 ns after that. DOUT1 and DOUT2 then rise about 1.85 ns after rise 5 with word F.

@@ -89,6 +89,10 @@ tests/faults/weak_cell.patch draws the cell of word 63, bit 1 beside the array w
 
 ## Failures met and their fixes
 
+### Weak-cell patch left on the old pitch
+
+The fault stage of `signoff run signoff/serom.toml` on commit d160088 reported weak_cell_margin as an error: tests/faults/weak_cell.patch no longer applied to rom/rom_array.tcl. The patch removes the cell of row 15, column 7 by its coordinates and draws the long cell beside the array's right edge, and both had moved when the shields took the pitch from 0.71 to 0.82 um. The patch was written again for the new coordinates (column 7 at 7.08 um, the right edge at 14.61 um). In a copy with the new patch the short margin read at slow, 125 C had 3 wrong words, and the CI run on commit f220021 caught the fault at every corner.
+
 ### Upper dummy gate on WL15
 
 The first version of the writer placed the upper dummy gate line two row pitches below the upper substrate tie, which is exactly on WL15. The two poly lines would have merged and tied WL15 to VSS. It was seen in the coordinates of the written script before Magic ran. The dummy gate now sits one gate offset below the upper tie.

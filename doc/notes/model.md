@@ -59,6 +59,7 @@ The tester reads every word in margin mode at 1.08 V and 125 C and judges the he
 | model about 30 ps fast in the sense and DOUT stage | a sense block drove SN from a ramp through 1 kohm, which absorbs the sense inverter's kickback that the tree's high output impedance lets through | sense, latch and DOUT delays are taken from the tree block, where the tree drives SN |
 | negative tree capacitance | the cell current of the tree block was averaged from the wordline edge, the bitline block's from 0.9 VDD | both average from 0.9 VDD down to the trip |
 | 52 mV of noise in margin mode | .noise solved the margin sense inverter on its tripped branch, where the gain from SN is small | bias 10 mV above the falling trip with SO started low |
+| a SPICE number such as 1..5f raised a Python ValueError instead of the model's own error | the number pattern allowed any run of digits and points | the pattern takes one decimal point, and a known-answer test covers it |
 | a weak margin read did not finish | the tree block kept the wordline high for 3.5 ns, shorter than a 2 um cell's margin read once the follower was drawn shorter | the wordline stays high for 6.5 ns |
 
 ## Results
@@ -85,3 +86,19 @@ The model picks bit 1 (column 7, 16 cells) as the worst bit at every corner, and
 | the same, array without shields | 3.31 ns | 3.635 ns | 1596bec and a923cab |
 
 The model reads the weak cell about 9% fast on the array without shields, and faster than the transistors on the shielded one. The tree block simulates that very cell, so the gap lies in how the block differs from the core around a slow read. Its cause was not isolated. The screen window keeps a margin of 1.0 ns on the weak side, more than that error.
+
+## Planted fault on the model
+
+The fault margin_follower_length draws rom_sense's margin follower MD with a 2 um channel instead of 10 um, and `make model_screen` must report the 1.9 ns high time outside the window. The channel was chosen by running the model at slow, 125 C on copies of the unshielded array:
+
+| MD channel | Result |
+|---|---|
+| 1 um | the margin read of the 2 um weak cell did not finish in the tree block's 3.5 ns evaluation, so the model stopped with an error, which is no catch (the wordline now stays high for 6.5 ns) |
+| 4 um | window 1.804 to 3.089 ns, which still holds 1.9 ns, so the fault is not caught |
+| 2 um | window 1.979 to 3.261 ns, caught |
+
+On the shielded array the CI run on commit aae7548 found the window at 2.072 to 3.233 ns under this fault. The model's trip block gave a margin trip of 430 mV with the 2 um follower against 413 mV healthy at slow, 125 C, so the gap stays at 172 mV.
+
+## Waveforms looked at
+
+Beside the printed figures, one waveform of each new deck was drawn at slow (the worst corner of the access time) from the run folders of `signoff sim signoff/serom.toml model --corner slow` on commit 6bd899d. In the decoder block CLK, LCLK, PCLK, WLEN and WL15 rise in that order, and WL15 reaches 1.05 V quickly and VDD only slowly. In the bitline block the three bitlines fall in the order of their cell counts after an overshoot of about 30 mV from PCLK. In the tree block the selected bitline falls to about 0.12 V, holds there while the tree's middle node and the sense node share their charge into it, and then falls on. The sense node trails it by about 0.3 ns, S0 dips by about 0.1 V as the bitlines fall, and the weak cell's sense node takes several nanoseconds. In the core read all four DOUT bits rise about 1.9 ns after CLK. The trip sweep shows the margin output snapping down at 0.41 V and the mission output at 0.57 V.
