@@ -12,6 +12,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 .PHONY: all netlists rom rtl test pytest rules signoff crossings read_tt plots clean
 .PHONY: layout layout_png
 .PHONY: logic flow model_screen setup_sweep
+.PHONY: model_screen_corners margin_mismatch max_clock
 
 all: netlists rom rtl layout
 
@@ -44,7 +45,10 @@ build/benches/margin_short.sp: content/serom.hex benches/read_gen.py rom/serom_g
 # draw the array in Magic from the generated script
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/rom_array.gds
+# hand-written scripts of the other drawn leaves, one a block in layout/
+DRAWN := $(basename $(notdir $(wildcard layout/rom_*.tcl)))
+
+layout: build/layout/rom_array.gds $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
 # Remove the old rom_array.mag first, because Magic would load it and draw over it.
 # Magic writes its own files under HOME, which can be empty in CI.
@@ -55,6 +59,15 @@ build/layout/rom_array.gds: rom/rom_array.tcl
 	  $(CURDIR)/$< \
 	  | HOME=$(CURDIR)/$(@D)/home magic -dnull -noconsole -rcfile $(MAGICRC) > magic.log 2>&1
 	@test -s $(@D)/rom_array.mag && test -s $@ || { echo "Magic wrote no layout, see $(@D)/magic.log"; exit 1; }
+
+# Each script loads its own cell and draws it flat.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)/home
+	rm -f $(@D)/$*.mag $@
+	cd $(@D) && printf 'if {[catch {source %s} message]} {puts stderr $$message; exit 1}\nsave $*\ngds write $*\nquit -noprompt\n' \
+	  $(CURDIR)/$< \
+	  | HOME=$(CURDIR)/$(@D)/home magic -dnull -noconsole -rcfile $(MAGICRC) > $*.log 2>&1
+	@test -s $(@D)/$*.mag && test -s $@ || { echo "Magic wrote no layout, see $(@D)/$*.log"; exit 1; }
 
 # layout picture for the notes
 layout_png: layout
@@ -71,7 +84,9 @@ test: all pytest rules signoff
 
 # two kit rules measured on the drawn array by the project's own script
 rules: layout
-	$(PYTHON_EXE) layout/rules.py build/layout/rom_array.gds rom_array
+	@set -e; for cell in rom_array $(DRAWN); do \
+	  echo "rules on $$cell"; $(PYTHON_EXE) layout/rules.py build/layout/$$cell.gds $$cell; \
+	done
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -118,6 +133,40 @@ SWEEP_CORES ?= 2
 
 setup_sweep: all
 	signoff sim signoff/serom.toml access --corner slow --at temp=125 --at setup=$(SETUP_SWEEP) --samples 0 -j $(SWEEP_CORES) --out build/signoff/setup_sweep
+
+# model screen at the tester's condition (1.08 V, 125 C) at slow, sf and fs, outside CI
+MODEL_SCREEN_CORNERS_OUT := build/signoff/model_screen_corners
+
+model_screen_corners: all
+	signoff sim signoff/serom.toml model --corner slow,sf,fs --at temp=125 -j 3 --out $(MODEL_SCREEN_CORNERS_OUT)
+	@status=0; for corner in slow sf fs; do \
+	  $(PYTHON) model/check_screen.py $(MODEL_SCREEN_CORNERS_OUT)/spec/model/$${corner}_temp_125.0/model.json || status=1; \
+	done; exit $$status
+
+# short margin read under fixed-seed mismatch at slow and 125 C, outside CI
+# The committed deck reads at 1.9 ns, and two decks at 1.70 and 1.75 ns bracket the
+# nominal read's edge. Those fail on purpose, so the second run exits 1. Read its table.
+MISMATCH_SAMPLES ?= 100
+MISMATCH_HIGHS := 1.70 1.75
+
+margin_mismatch: all
+	signoff sim signoff/serom.toml margin_short --corner slow --at temp=125 --samples $(MISMATCH_SAMPLES) -j 3 --out build/signoff/margin_mismatch
+	@echo "samples of the 1.9 ns read by words read wrong:"
+	@grep -h "^errors = " build/signoff/margin_mismatch/spec/margin_short/*_sample_*/run.log | sort | uniq -c
+	@set -e; for high in $(MISMATCH_HIGHS); do \
+	  $(PYTHON) benches/read_gen.py content/serom.hex --short --high $$high --out build/margin_short_$$(echo $$high | tr . _).sp; \
+	done
+	signoff sim benches/margin_mismatch.toml short_1_70 short_1_75 --at temp=125 --samples $(MISMATCH_SAMPLES) -j 3 --out build/signoff/margin_mismatch/high
+
+# read bench with the period stepped down at slow (-40 C) and fast (125 C), 50% duty, outside CI
+# Periods that lose a word fail on purpose, so signoff sim exits 1. Read its table.
+MAX_CLOCK_PERIODS := 8 6 5 4.5 4 3.5
+
+max_clock: all
+	@set -e; for period in $(MAX_CLOCK_PERIODS); do \
+	  $(PYTHON) benches/read_gen.py content/serom.hex --period $$period --out build/max_clock_read_$$(echo $$period | tr . _).sp; \
+	done
+	signoff sim benches/max_clock.toml $(addprefix read_,$(subst .,_,$(MAX_CLOCK_PERIODS))) -j 3 --out build/signoff/max_clock
 
 clean:
 	rm -rf build

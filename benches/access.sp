@@ -14,6 +14,8 @@ serom access time, setup and falling-edge order
 .include ../build/xschem/rom_sense.spice
 .include ../build/xschem/rom_latch.spice
 .include ../rom/rom_array.spice
+.include ../spice/rom_wlcolumn.spice
+.include ../spice/rom_slice.spice
 .include ../spice/rom_input.spice
 .include ../spice/rom_rowdec.spice
 .include ../spice/serom_datapath.spice
@@ -93,7 +95,7 @@ CD3 DOUT3 0 20f
 .control
 save v(CLK) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(VDD)
 + v(xcore.xpath.lclk) v(xcore.xpath.wlen) v(xcore.xpath.pclk) v(xcore.xpath.xinput.latn)
-+ v(xcore.xpath.wl15) v(xcore.xpath.sn1) v(xcore.xpath.so1)
++ v(xcore.xpath.wl15) v(xcore.xpath.xslice1.sn) v(xcore.xpath.xslice1.so)
 tran 20p 132.2n
 
 let vsup = v(VDD)[0]
@@ -134,8 +136,8 @@ let t_dout = 2e3
 meas tran t_clk WHEN v(CLK)=$&vhalf RISE=1 TD=11.9n
 meas tran t_wlen WHEN v(xcore.xpath.wlen)=$&vhalf RISE=1 TD=11.9n
 meas tran t_wl WHEN v(xcore.xpath.wl15)=$&vhalf RISE=1 TD=11.9n
-meas tran t_sn WHEN v(xcore.xpath.sn1)=$&vhalf FALL=1 TD=11.9n
-meas tran t_so WHEN v(xcore.xpath.so1)=$&vhalf RISE=1 TD=11.9n
+meas tran t_sn WHEN v(xcore.xpath.xslice1.sn)=$&vhalf FALL=1 TD=11.9n
+meas tran t_so WHEN v(xcore.xpath.xslice1.so)=$&vhalf RISE=1 TD=11.9n
 meas tran t_dout WHEN v(DOUT1)=$&vhalf RISE=1 TD=11.9n
 let stage_wlen_ns = (t_wlen - t_clk)*1e9
 let stage_wordline_ns = (t_wl - t_wlen)*1e9

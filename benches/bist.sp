@@ -2,6 +2,8 @@ serom self-test run on the read path
 
 .param vdd=1.2
 
+.include ../spice/rom_wlcolumn.spice
+.include ../spice/rom_slice.spice
 .include ../spice/rom_input.spice
 .include ../spice/rom_rowdec.spice
 .include ../rom/rom_array.spice

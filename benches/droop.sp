@@ -14,6 +14,8 @@ serom bitline droop over a long evaluation, with and without keepers
 .include ../build/xschem/rom_sense.spice
 .include ../build/xschem/rom_latch.spice
 .include ../rom/rom_array.spice
+.include ../spice/rom_wlcolumn.spice
+.include ../spice/rom_slice.spice
 .include ../spice/rom_input.spice
 .include ../spice/rom_rowdec.spice
 .include ../spice/serom_datapath.spice

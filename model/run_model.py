@@ -29,6 +29,18 @@ ACCESS_LIMIT_NS = 3.0
 BENCH_PERIOD_NS = 8.0
 NGSPICE_TIMEOUT_S = 900
 MODES = ("mission", "margin")
+DECODER_FIGURES = ["wlen_ns", "wordline_ns", "wordline_rise_ns", "precharge_off_ns", "latch_close_ns", "precharge_on_ns"]
+# The screen's weak cell is the one that misses the access limit first over the mission
+# temperatures, searched by its threshold shift as a fraction of VDD.
+MISSION_TEMPS = (-40.0, 125.0)
+COARSE_SHIFTS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
+FINE_SHIFTS = 4
+SHIFT_STOP_NS = 12.0
+# kit mismatch library and its threshold coefficient for sg13_lv_nmos, in V um
+KIT_MISMATCH = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+NMOS_THRESHOLD_PARAMETER = "sg13g2_lv_nmos_delvto_mm"
+# devices of rom_coltree on the path of word 3, gated by S0 and by S1
+TREE_PASSES = {"pass1": "XMA3", "pass2": "XMB1"}
 
 
 def say(text):
@@ -144,10 +156,22 @@ def wire_estimate(text, instance, net, owner):
     return model.spice_number(match.group(1))
 
 
-def wire_estimates(text):
-    """Bitline stub and sense node wire estimates of serom_datapath."""
-    return (wire_estimate(text, "Xwbl0", "BL0", "serom_datapath"),
-            wire_estimate(text, "Xwsn0", "SN0", "serom_datapath"))
+def net_capacitance(caps, net):
+    """Every capacitor on one net of an extraction, each counted as to ground."""
+    values = [value for pair, value in caps.items() if net in pair]
+    if not values:
+        raise model.ModelError(f"no capacitance on {net}")
+    return sum(values)
+
+
+def slice_wires(netlist):
+    """Bitline stub and sense node wiring of the drawn slice, from its extraction.
+
+    The model's tree block is built from the slice's schematic leaves, so the wiring
+    that the drawing adds to BL0 and the sense node comes in as two capacitors.
+    """
+    caps = model.array_capacitances(netlist, "rom_slice")
+    return net_capacitance(caps, "BL0"), net_capacitance(caps, "sn")
 
 
 def select_estimate(text):
@@ -191,7 +215,7 @@ def select_group(mode, wire, junction, sense_wire, select_wire, cells=16):
     return text
 
 
-def column_lines(name, cells, wire, junction, cell_length=serom_gen.CELL_L):
+def column_lines(name, cells, wire, junction, cell_length=serom_gen.CELL_L, gate="WL"):
     """A bitline of `cells` cells, the first on, with precharge, keeper and wire."""
     area, perimeter = junction
     width = serom_gen.CELL_W
@@ -201,12 +225,177 @@ def column_lines(name, cells, wire, junction, cell_length=serom_gen.CELL_L):
         f"XPRE_{name} BL_{name} PCLK VDD VDD sg13_lv_pmos w={serom_gen.PRECHARGE_W} l={serom_gen.PRECHARGE_L}",
         f"XKEEP_{name} BL_{name} VDD VSS rom_keeper",
         f"CWIRE_{name} BL_{name} VSS {wire:.4g}",
-        f"XCELL_{name}_0 BL_{name} WL SRC_{name} VSS " + device.format(length=cell_length),
+        f"XCELL_{name}_0 BL_{name} {gate} SRC_{name} VSS " + device.format(length=cell_length),
         f"VCELL_{name} SRC_{name} VSS 0",
     ]
     for index in range(1, cells):
         lines.append(f"XCELL_{name}_{index} BL_{name} VSS VSS VSS " + device.format(length=serom_gen.CELL_L))
     return "\n".join(lines) + "\n"
+
+
+def shifted_group(group, mode, trees, wire, junction, sense_wire, select_wire, cells=16):
+    """Four trees of one mode on shared select drivers, word 3 selected, every input falling.
+
+    trees maps each tree's name to the threshold shifts in volts of its selected cell, its
+    level-1 pass (gate S0) and its level-2 pass (gate S1).
+    """
+    if len(trees) != 4:
+        raise model.ModelError(f"select group {group} needs four trees, not {len(trees)}")
+    test_pin = "HI" if mode == "margin" else "LO"
+    lines = [f"* select group {group}, {mode} mode"]
+    for select, source in (("S0", "LO"), ("S0B", "HI"), ("S1", "LO"), ("S1B", "HI")):
+        lines.append(f"X{select}_{group} {source} {select}_{group} VDD VSS rom_inv")
+        lines.append(f"C{select}_{group} {select}_{group} VSS {select_wire:.4g}")
+    text = "\n".join(lines) + "\n"
+    for name, (cell, level1, level2) in trees.items():
+        selects = {"S0": f"S0_{group}", "S0B": f"S0B_{group}", "S1": f"S1_{group}", "S1B": f"S1B_{group}"}
+
+        # a threshold raised by the shift is a gate lowered by it
+        gate = "WL"
+        if cell:
+            gate = f"WL_{name}"
+            text += f"VSHIFT_{name} {gate} WL {-cell:.6g}\n"
+        for select, shift in (("S0", level1), ("S1", level2)):
+            if shift:
+                text += f"VSHIFT_{select}_{name} {select}_{name} {selects[select]} {-shift:.6g}\n"
+                selects[select] = f"{select}_{name}"
+
+        inputs = []
+        for index in range(4):
+            column = name if index == 3 else f"{name}_{index}"
+            text += column_lines(column, cells, wire, junction, gate=gate if index == 3 else "WL")
+            inputs.append(f"BL_{column}")
+        text += (f"XTREE_{name} {' '.join(inputs)} {selects['S0']} {selects['S0B']} {selects['S1']} {selects['S1B']}"
+                 f" PCLK SN_{name} VDD VSS rom_coltree\n"
+                 f"CSN_{name} SN_{name} VSS {sense_wire:.4g}\n"
+                 f"XSENSE_{name} SN_{name} {test_pin} PCLK SO_{name} VDD VSS rom_sense\n"
+                 f"XLATCH_{name} SO_{name} LCLK DOUT_{name} VDD VSS rom_latch\n"
+                 f"CDOUT_{name} DOUT_{name} 0 20f\n")
+    return text
+
+
+def names_control(names, sloped=()):
+    """Control lines that give the shift deck the trees to measure and those whose slope it needs."""
+    return (".control\n"
+            "set columns = ( " + " ".join(name.lower() for name in names) + " )\n"
+            "set sloped = ( " + " ".join(name.lower() for name in sloped) + " )\n"
+            ".endc\n")
+
+
+def header_temperature(header):
+    """Temperature of the corner's header."""
+    found = [line.split() for line in header.splitlines() if re.match(r"^\.temp\s", line)]
+    if len(found) != 1 or len(found[0]) != 2:
+        raise model.ModelError("the header needs exactly one .temp line with one value")
+    return model.spice_number(found[0][1])
+
+
+def kit_library():
+    """Text of the kit's mismatch library of the low-voltage devices."""
+    if "PDK_ROOT" not in os.environ:
+        raise model.ModelError("PDK_ROOT is not set")
+    path = Path(os.environ["PDK_ROOT"]) / KIT_MISMATCH
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise model.ModelError(f"cannot read {path}: {error.strerror}")
+
+
+def temperature_header(header, temp):
+    """The corner's header at another temperature."""
+    lines = header.splitlines()
+    found = [i for i, line in enumerate(lines) if re.match(r"^\.temp\s", line)]
+    if len(found) != 1:
+        raise model.ModelError("the header needs exactly one .temp line")
+    lines[found[0]] = f".temp {temp:g}"
+    return "\n".join(lines) + "\n"
+
+
+def device_size(netlist, subckt, instance):
+    """Width and length of one device of a subcircuit, in metres."""
+    for line, words in model.subckt_lines(netlist, subckt):
+        if words[0] != instance:
+            continue
+        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        if "w" not in params or "l" not in params:
+            raise model.ModelError(f"{subckt} device {instance} has no w or l: {line!r}")
+        return model.spice_number(params["w"]), model.spice_number(params["l"])
+    raise model.ModelError(f"{subckt} has no device {instance}")
+
+
+def threshold_sigmas(netlist, library):
+    """Threshold sigma of the cell and of the two passes on the read path."""
+    coefficient = model.kit_parameter(library, NMOS_THRESHOLD_PARAMETER)
+    sizes = {"cell": (model.spice_number(serom_gen.CELL_W), model.spice_number(serom_gen.CELL_L))}
+    for name, instance in TREE_PASSES.items():
+        sizes[name] = device_size(netlist, "rom_coltree", instance)
+    return {name: model.threshold_sigma(coefficient, *size) for name, size in sizes.items()}
+
+
+def block_timing(decoder, vdd):
+    """Edges of the block decks from the decoder block: the wordline reaches 50% at 2 ns."""
+    t_wordline = 2e-9
+    return {
+        "t_wordline": t_wordline,
+        "wordline_rise": decoder["wordline_rise_ns"] * 1e-9 / 0.8,
+        "t_pclk": t_wordline - (decoder["wlen_ns"] + decoder["wordline_ns"] - decoder["precharge_off_ns"]) * 1e-9 - 0.05e-9,
+        "vdd": vdd,
+    }
+
+
+def shift_block(runner, groups, timing, wires, levels=None, header=None, tag="shift"):
+    """Run select groups of shifted trees; times in s from the wordline, None for a read that never finished.
+
+    groups holds (group, mode, trees) as shifted_group takes them, wires the bitline wire,
+    junction, sense node wire and select wire, levels the trip level of each tree whose
+    sense node slope is wanted.
+    """
+    levels = levels or {}
+    text, names = "", []
+    for group, mode, trees in groups:
+        text += shifted_group(group, mode, trees, *wires)
+        names += list(trees)
+    values = dict(timing, t_stop=timing["t_wordline"] + SHIFT_STOP_NS * 1e-9, slope_band=0.02)
+    values.update({f"level_{name.lower()}": level for name, level in levels.items()})
+    control = ["t_stop", "slope_band"] + [f"level_{name.lower()}" for name in levels]
+    figure_names = [f"{kind}_{name.lower()}" for name in names for kind in ("needed_ns", "dout_ns")]
+    figure_names += [f"slope_v_per_ns_{name.lower()}" for name in levels]
+    printed = runner.run("shift", figure_names, param_lines(values, control), header=header, tag=tag,
+                         extra={"columns.spice": text, "names.spice": names_control(names, list(levels))})
+    result = {}
+    for name in names:
+        key = name.lower()
+        result[name] = {kind: printed[f"{kind}_ns_{key}"] * 1e-9 if printed[f"{kind}_ns_{key}"] > 0 else None
+                        for kind in ("needed", "dout")}
+        if name in levels:
+            slope = printed[f"slope_v_per_ns_{key}"]
+            result[name]["slope"] = slope * 1e9 if slope > 0 else None
+    return result
+
+
+def weak_shift(runner, timing, wires, outside, vdd, header, tag):
+    """Cell threshold shift at which a mission read of word 63 reaches the access limit.
+
+    A coarse step over a fraction of VDD brackets the limit, and four shifts inside the
+    bracket narrow it.
+    """
+    limit = ACCESS_LIMIT_NS * 1e-9
+
+    def access(shifts, step):
+        trees = {f"WEAK{index}": (shift, 0.0, 0.0) for index, shift in enumerate(shifts)}
+        names = list(trees)
+        groups = [(f"G{n}", "mission", {name: trees[name] for name in names[4 * n:4 * n + 4]})
+                  for n in range(len(names) // 4)]
+        result = shift_block(runner, groups, timing, wires, header=header, tag=f"{tag}_{step}")
+        return [(trees[name][0], None if result[name]["dout"] is None else outside + result[name]["dout"])
+                for name in names]
+
+    coarse = access([fraction * vdd for fraction in COARSE_SHIFTS], "coarse")
+    (low, _), (high, _) = model.bracket(coarse, limit)
+    inside = [low + (high - low) * step / (FINE_SHIFTS + 1) for step in range(1, FINE_SHIFTS + 1)]
+    fine = access(inside, "fine")
+    points = [point for point in coarse if low <= point[0] <= high] + fine
+    return model.shift_for_time(points, limit)
 
 
 # model
@@ -215,7 +404,7 @@ def build(runner, vdd, netlist, words):
     figures = {}
     caps = model.array_capacitances(netlist)
     junction = cell_junction(netlist)
-    stub, sense_wire = wire_estimates((ROOT / "spice" / "serom_datapath.spice").read_text())
+    stub, sense_wire = slice_wires(netlist)
     select_wire = select_estimate((ROOT / "spice" / "rom_rowdec.spice").read_text())
 
     # columns of the read word, and the bitlines that fall with them
@@ -240,8 +429,7 @@ def build(runner, vdd, netlist, words):
 
     # clock path and decoder
     say("model: decoder block")
-    decoder = runner.run("decoder", ["wlen_ns", "wordline_ns", "wordline_rise_ns", "precharge_off_ns",
-                                     "latch_close_ns", "precharge_on_ns"])
+    decoder = runner.run("decoder", DECODER_FIGURES)
     figures.update({f"decoder_{k}": v for k, v in decoder.items()})
 
     # trip points and their mismatch
@@ -256,14 +444,9 @@ def build(runner, vdd, netlist, words):
     say(f"model: {TRIP_SAMPLES} seeded trip runs")
     trip_sigma = {mode: model.sample_sigma(samples[mode]) for mode in MODES}
 
-    # block timing: the wordline reaches 50% at 2 ns
-    t_wordline = 2e-9
-    timing = {
-        "t_wordline": t_wordline,
-        "wordline_rise": decoder["wordline_rise_ns"] * 1e-9 / 0.8,
-        "t_pclk": t_wordline - (decoder["wlen_ns"] + decoder["wordline_ns"] - decoder["precharge_off_ns"]) * 1e-9 - 0.05e-9,
-        "vdd": vdd,
-    }
+    # block timing
+    timing = block_timing(decoder, vdd)
+    t_wordline = timing["t_wordline"]
 
     # bitline against cell count
     say("model: bitline block")
@@ -371,17 +554,57 @@ def build(runner, vdd, netlist, words):
             "rate_period": [half_period(t * 1e-9) for t in periods],
         }
 
-    # weak cell: the cell current at which a mission read just misses the access limit
-    weak_lines = {mode: model.inverse_current_line(tree[f"current_ua_{mode}"] * 1e-6, tree[f"sense_node_ns_{mode}"] * 1e-9,
-                                              tree[f"current_ua_weak_{mode}"] * 1e-6,
-                                              tree[f"sense_node_ns_weak_{mode}"] * 1e-9) for mode in MODES}
-    outside = {mode: needed[(mode, reference_bit)] - tree[f"sense_node_ns_{mode}"] * 1e-9 for mode in MODES}
-    mission_outside = access[("mission", reference_bit)] - tree["sense_node_ns_mission"] * 1e-9
-    miss_current = model.current_for_time(weak_lines["mission"], ACCESS_LIMIT_NS * 1e-9 - mission_outside)
-    weak_needed = outside["margin"] + model.time_for_current(weak_lines["margin"], miss_current)
-    low, high = model.screen_window(needed[("margin", reference_bit)], weak_needed, latch_close, sigma["margin"],
+    # weak cell: the threshold shift at which a mission read first misses the access limit
+    wires = (reference_wire, junction, sense_wire, select_wire)
+    own_temp = header_temperature(runner.header)
+    shifts = {}
+    for temp in MISSION_TEMPS:
+        label = f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+        say(f"model: weak cell search at {temp:g} C")
+        if temp == own_temp:
+            header, edges, outside = None, timing, wlen + wordline
+        else:
+            header = temperature_header(runner.header, temp)
+            other = runner.run("decoder", DECODER_FIGURES, header=header, tag=f"decoder_{label}")
+            edges = block_timing(other, vdd)
+            outside = (other["wlen_ns"] + other["wordline_ns"]) * 1e-9
+        shifts[temp] = weak_shift(runner, edges, wires, outside, vdd, header, f"weak_{label}")
+        figures[f"weak_shift_mv_{label}"] = shifts[temp] * 1e3
+    weak_temp, weak = model.weakest(shifts)
+
+    # margin reads of a healthy and of the weak cell, each device raised by z sigma of the kit's mismatch
+    say("model: shift block, margin reads with raised thresholds")
+    z = model.gaussian_tail_inverse(model.TARGET_FAILURE_RATE)
+    vt_sigma = threshold_sigmas(netlist, kit_library())
+    raised = {name: z * value for name, value in vt_sigma.items()}
+    groups = [("H", "margin", {"REF": (0.0, 0.0, 0.0), "CELL": (raised["cell"], 0.0, 0.0),
+                               "PASS1": (0.0, raised["pass1"], 0.0), "PASS2": (0.0, 0.0, raised["pass2"])}),
+              ("W", "margin", {"WEAK": (weak, 0.0, 0.0), "WEAK_PASS1": (weak, raised["pass1"], 0.0),
+                               "WEAK_PASS2": (weak, 0.0, raised["pass2"]), "WEAK_REF": (0.0, 0.0, 0.0)})]
+    reads = shift_block(runner, groups, timing, wires, {"WEAK": trip["trip_margin"]})
+    unfinished = [name for name, read in reads.items() if read["needed"] is None]
+    if unfinished or reads["WEAK"]["slope"] is None:
+        raise model.ModelError(f"margin reads that did not finish in the shift block: {', '.join(unfinished) or 'WEAK'}")
+    delays = {name: reads[name.upper()]["needed"] - reads["REF"]["needed"] for name in raised}
+    weak_delays = {name: reads[f"WEAK_{name.upper()}"]["needed"] - reads["WEAK"]["needed"] for name in TREE_PASSES}
+    healthy_sigma = model.mismatch_sigma(sigma["margin"], delays.values(), z)
+    weak_trip_sigma = model.timing_sigma(trip_sigma["margin"], noise["noise_uv_margin"] * 1e-6, reads["WEAK"]["slope"])
+    weak_sigma = model.mismatch_sigma(weak_trip_sigma, weak_delays.values(), z)
+    healthy_needed = needed[("margin", reference_bit)]
+    weak_needed = wlen + wordline + reads["WEAK"]["needed"]
+    low, high = model.screen_window(healthy_needed, weak_needed, latch_close, healthy_sigma, weak_sigma,
                                     model.TARGET_FAILURE_RATE)
-    figures["weak_current_factor"] = miss_current / (tree["current_ua_mission"] * 1e-6)
+    for name in raised:
+        figures[f"vt_sigma_mv_{name}"] = vt_sigma[name] * 1e3
+        figures[f"screen_delay_ps_{name}"] = delays[name] * 1e12
+    for name in TREE_PASSES:
+        figures[f"screen_weak_delay_ps_{name}"] = weak_delays[name] * 1e12
+    figures["weak_shift_mv"] = weak * 1e3
+    figures["weak_temp_c"] = weak_temp
+    figures["screen_sigma_ps_healthy"] = healthy_sigma * 1e12
+    figures["screen_sigma_ps_weak"] = weak_sigma * 1e12
+    figures["screen_high_half_ns"] = (healthy_needed - latch_close) * 1e9
+    figures["screen_weak_half_ns"] = (weak_needed - latch_close) * 1e9
     figures["screen_high_min_ns"] = low * 1e9
     figures["screen_high_max_ns"] = high * 1e9
     figures["access_margin_model_ns"] = access_margin * 1e9

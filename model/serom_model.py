@@ -307,12 +307,85 @@ def time_for_current(line, current):
     return base + per_inverse / current
 
 
-def screen_window(healthy_needed, weak_needed, latch_close, sigma, rate):
+def screen_window(healthy_needed, weak_needed, latch_close, healthy_sigma, weak_sigma, rate):
     """CLK high times between which a healthy cell passes and a weak one fails, each with `rate` left.
 
     A margin read holds the right word when the latch closes after the sense output has
     reached it, so the high time must exceed needed - latch_close by z sigma for the
     healthy cell and fall short of it by z sigma for the weak one.
     """
+    if healthy_sigma <= 0 or weak_sigma <= 0:
+        raise ModelError("the timing sigmas of the screen must be positive")
     z = gaussian_tail_inverse(rate)
-    return (healthy_needed - latch_close + z * sigma, weak_needed - latch_close - z * sigma)
+    return (healthy_needed - latch_close + z * healthy_sigma, weak_needed - latch_close - z * weak_sigma)
+
+
+# threshold mismatch of the cell and the tree
+
+KIT_PARAMETER = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.I)
+
+
+def kit_parameter(text, name):
+    """Value of one '.param name = value' line of a kit library."""
+    values = [match.group(2) for match in map(KIT_PARAMETER.match, text.splitlines())
+              if match and match.group(1).lower() == name.lower()]
+    if len(values) != 1:
+        raise ModelError(f"the kit library gives {name} {len(values)} times, not once")
+    value = spice_number(values[0])
+    if value <= 0:
+        raise ModelError(f"{name} must be positive, not {values[0]}")
+    return value
+
+
+def threshold_sigma(coefficient, width, length):
+    """sigma_VT = A_VT / sqrt(W L), with W L in um2 as the kit's mismatch library takes it."""
+    if width <= 0 or length <= 0:
+        raise ModelError("a device needs a positive width and length")
+    return coefficient / math.sqrt(width * length * 1e12)
+
+
+def mismatch_sigma(base_sigma, delays, z):
+    """Timing sigma of a read with devices whose threshold, raised by z sigma, delays it by `delays`.
+
+    The read time grows faster than linearly with a threshold, so the secant to z sigma
+    gives each device at least its share at the tail that the screen is set for.
+    """
+    delays = list(delays)
+    if z <= 0:
+        raise ModelError("the tail must lie above the mean")
+    if base_sigma < 0 or any(delay < 0 for delay in delays):
+        raise ModelError("a raised threshold must not speed the read up")
+    return math.sqrt(base_sigma ** 2 + sum((delay / z) ** 2 for delay in delays))
+
+
+def bracket(points, target):
+    """Shifts on either side of the first point whose time reaches `target` or that never finished.
+
+    points are (shift, time) in rising shift, time None for a read that did not finish.
+    """
+    ordered = sorted(points, key=lambda point: point[0])
+    for index, (shift, time) in enumerate(ordered):
+        if time is None or time >= target:
+            if index == 0:
+                raise ModelError(f"the smallest shift, {shift:g} V, already reaches {target:g}")
+            return ordered[index - 1], ordered[index]
+    raise ModelError(f"no shift up to {ordered[-1][0]:g} V reaches {target:g}" if ordered else "no points")
+
+
+def shift_for_time(points, target):
+    """Threshold shift at which the read time reaches `target`, by a line between the bracketing points.
+
+    Where the upper point never finished, the lower one is taken, which is the stronger cell.
+    """
+    (low, low_time), (high, high_time) = bracket(points, target)
+    if high_time is None:
+        return low
+    return low + (high - low) * (target - low_time) / (high_time - low_time)
+
+
+def weakest(shifts):
+    """Smallest shift of a {temperature: shift} map, as (temperature, shift)."""
+    if not shifts:
+        raise ModelError("nothing to pick the weakest of")
+    key = min(shifts, key=lambda k: shifts[k])
+    return key, shifts[key]

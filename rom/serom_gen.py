@@ -71,6 +71,10 @@ class ContentError(Exception):
         super().__init__(f"{where}: {message}")
 
 
+def printable(text):
+    return "".join(char if char.isprintable() else f"\\x{ord(char):02x}" for char in text)
+
+
 def read_content(path):
     # Read the raw file
     try:
@@ -98,13 +102,13 @@ def read_content(path):
         if text.startswith("@"):
             raise ContentError(
                 path, number,
-                f"address line '{text}' is not accepted, list the words in order from address 0")
+                f"address line '{printable(text)}' is not accepted, list the words in order from address 0")
         if len(text.split()) > 1:
-            raise ContentError(path, number, f"'{text}' holds more than one word, put one word on a line")
+            raise ContentError(path, number, f"'{printable(text)}' holds more than one word, put one word on a line")
         bad = [char for char in text if char not in "0123456789abcdefABCDEF"]
         if bad:
-            context = f" in '{text}'" if len(text) > 1 else ""
-            raise ContentError(path, number, f"'{bad[0]}'{context} is not a hex digit")
+            context = f" in '{printable(text)}'" if len(text) > 1 else ""
+            raise ContentError(path, number, f"'{printable(bad[0])}'{context} is not a hex digit")
         value = int(text, 16)
         if value > 0xF:
             raise ContentError(path, number, f"word '{text}' is above F, a word is one hex digit")

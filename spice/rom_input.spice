@@ -67,7 +67,6 @@ Xwe0 GD LCLK WN VDD VSS rom_nand2
 Xwe1 WN W1 VDD VSS rom_inv
 Xwe2 W1 W2 VDD VSS rom_inv
 Xwe3 W2 WLEN VDD VSS rom_inv4
-Xwwlen WLEN VSS cparasitic C=10f
 
 * late copy of WLEN
 Xwd1 WLEN WD1 VDD VSS rom_inv

@@ -286,6 +286,20 @@ def test_missing_content_file_is_refused(tmp_path):
     assert not new_folder.exists()
 
 
+def test_binary_content_is_refused_with_escaped_bytes(tmp_path):
+    binary = tmp_path / "binary.hex"
+    binary.write_bytes(bytes(range(9)))
+    new_folder = tmp_path / "new"
+    result = run_generator(str(binary), "--out", str(new_folder))
+    print(f"binary.hex: {result.stderr.strip().splitlines()[0]}")
+    assert result.returncode == 2
+    assert "binary.hex, line 1:" in result.stderr
+    assert "'\\x00' in '\\x00\\x01\\x02\\x03\\x04\\x05\\x06\\x07\\x08' is not a hex digit" in result.stderr
+    assert not any(chr(code) in result.stderr for code in range(9))
+    assert "wrote" not in result.stdout
+    assert not new_folder.exists()
+
+
 def test_bad_case_list_covers_every_bad_file():
     on_disk = {name for name in os.listdir(CASES) if name.startswith("bad_")}
     assert on_disk == {name for name, _, _ in BAD_CASES}

@@ -1,5 +1,6 @@
 # read-path model equations and bench plumbing
 
+import json
 import math
 import os
 import stat
@@ -84,12 +85,18 @@ def test_cell_junction_takes_the_bitline_side():
     assert perimeter == pytest.approx((1.2e-6 + 0.8e-6) / 2)
 
 
-def test_wire_estimates_of_the_datapath():
-    stub, sense = run_model.wire_estimates((ROOT / "spice" / "serom_datapath.spice").read_text())
-    assert stub == pytest.approx(1e-15)
-    assert sense == pytest.approx(3e-15)
+def test_slice_wires_sum_every_capacitor_on_the_net():
+    stub, sense = run_model.slice_wires((CASES / "slice_caps.spice").read_text())
+    assert stub == pytest.approx(0.5e-15 + 0.25e-15)
+    assert sense == pytest.approx(1.0e-15 + 2.0e-15 + 0.25e-15)
+
+
+def test_slice_wires_need_the_extraction():
     with pytest.raises(model.ModelError):
-        run_model.wire_estimates("Xwbl0 BL0 VSS cparasitic\n")
+        run_model.slice_wires((CASES / "array_caps.spice").read_text())
+    without_sense = (CASES / "slice_caps.spice").read_text().replace(" sn ", " sx ")
+    with pytest.raises(model.ModelError):
+        run_model.slice_wires(without_sense)
 
 
 # bitline, tree and access equations
@@ -232,9 +239,78 @@ def test_weak_cell_line_known_answer():
 
 def test_screen_window_known_answer():
     z = model.gaussian_tail_inverse(1e-9)
-    low, high = model.screen_window(2.0e-9, 3.0e-9, 0.3e-9, 10e-12, 1e-9)
+    low, high = model.screen_window(2.0e-9, 3.0e-9, 0.3e-9, 10e-12, 20e-12, 1e-9)
     assert low == pytest.approx(1.7e-9 + z * 10e-12)
-    assert high == pytest.approx(2.7e-9 - z * 10e-12)
+    assert high == pytest.approx(2.7e-9 - z * 20e-12)
+    with pytest.raises(model.ModelError):
+        model.screen_window(2.0e-9, 3.0e-9, 0.3e-9, 10e-12, 0.0, 1e-9)
+
+
+# threshold mismatch and the weak cell
+
+KIT_LIBRARY = """* ngspice mismatch parameters
+.param sg13g2_lv_nmos_delvto_mm  = 0.0039
+.param sg13g2_lv_nmos_factuo_mm  = 0.005
+.param sg13g2_lv_pmos_delvto_mm  = 0.0022
+"""
+
+
+def test_kit_parameter_by_name():
+    assert model.kit_parameter(KIT_LIBRARY, "sg13g2_lv_nmos_delvto_mm") == pytest.approx(0.0039)
+    assert model.kit_parameter(KIT_LIBRARY, "sg13g2_lv_pmos_delvto_mm") == pytest.approx(0.0022)
+
+
+@pytest.mark.parametrize("text", ["* nothing\n", KIT_LIBRARY + ".param sg13g2_lv_nmos_delvto_mm = 0.004\n",
+                                  ".param sg13g2_lv_nmos_delvto_mm = abc\n", ".param sg13g2_lv_nmos_delvto_mm = -0.0039\n"])
+def test_missing_or_garbled_kit_parameter_fails(text):
+    with pytest.raises(model.ModelError):
+        model.kit_parameter(text, "sg13g2_lv_nmos_delvto_mm")
+
+
+def test_threshold_sigma_of_the_cell_and_a_pass():
+    # 3.9 mV um over the root of 0.30 um x 0.13 um, and of 0.50 um x 0.13 um
+    assert model.threshold_sigma(0.0039, 0.30e-6, 0.13e-6) == pytest.approx(19.748e-3, rel=1e-4)
+    assert model.threshold_sigma(0.0039, 0.50e-6, 0.13e-6) == pytest.approx(15.297e-3, rel=1e-4)
+    assert model.threshold_sigma(0.0039, 1.20e-6, 0.13e-6) == pytest.approx(
+        model.threshold_sigma(0.0039, 0.30e-6, 0.13e-6) / 2)
+    with pytest.raises(model.ModelError):
+        model.threshold_sigma(0.0039, 0.0, 0.13e-6)
+
+
+def test_mismatch_sigma_adds_secants_in_quadrature():
+    # 3 ps of trip spread and a device that adds 24 ps at 6 sigma: 5 ps
+    assert model.mismatch_sigma(3e-12, [24e-12], 6.0) == pytest.approx(5e-12)
+    assert model.mismatch_sigma(3e-12, (delay for delay in [24e-12, 0.0]), 6.0) == pytest.approx(5e-12)
+    assert model.mismatch_sigma(0.0, [30e-12, 40e-12], 5.0) == pytest.approx(10e-12)
+    with pytest.raises(model.ModelError):
+        model.mismatch_sigma(3e-12, [-24e-12], 6.0)
+    with pytest.raises(model.ModelError):
+        model.mismatch_sigma(3e-12, [24e-12], 0.0)
+
+
+def test_shift_for_time_between_finished_reads():
+    points = [(0.3, 4.0e-9), (0.1, 1.0e-9), (0.4, None), (0.2, 2.0e-9)]
+    assert model.bracket(points, 3.0e-9) == ((0.2, 2.0e-9), (0.3, 4.0e-9))
+    assert model.shift_for_time(points, 3.0e-9) == pytest.approx(0.25)
+    assert model.shift_for_time(points, 1.5e-9) == pytest.approx(0.15)
+
+
+def test_shift_for_time_takes_the_stronger_cell_before_an_unfinished_read():
+    assert model.shift_for_time([(0.1, 1.0e-9), (0.2, 2.0e-9), (0.3, None)], 3.0e-9) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("points", [[(0.1, 3.5e-9), (0.2, 4.0e-9)], [(0.1, None), (0.2, None)],
+                                    [(0.1, 1.0e-9), (0.2, 2.0e-9)], []])
+def test_shift_for_time_needs_a_bracket(points):
+    with pytest.raises(model.ModelError):
+        model.shift_for_time(points, 3.0e-9)
+
+
+def test_weakest_in_both_orders():
+    assert model.weakest({-40.0: 0.251, 125.0: 0.326}) == (-40.0, 0.251)
+    assert model.weakest({-40.0: 0.326, 125.0: 0.251}) == (125.0, 0.251)
+    with pytest.raises(model.ModelError):
+        model.weakest({})
 
 
 # decks and the corner header
@@ -266,6 +342,71 @@ def test_mismatch_header_known_answer():
 def test_unusable_header_fails(header):
     with pytest.raises(model.ModelError):
         run_model.mismatch_header(header, 3)
+
+
+def test_temperature_of_the_header_and_another():
+    assert run_model.header_temperature(HEADER) == -40.0
+    other = run_model.temperature_header(HEADER, 125.0)
+    assert run_model.header_temperature(other) == 125.0
+    assert other.replace(".temp 125", ".temp -40") == HEADER
+    for header in (HEADER.replace(".temp -40\n", ""), HEADER + ".temp 27\n"):
+        with pytest.raises(model.ModelError):
+            run_model.header_temperature(header)
+        with pytest.raises(model.ModelError):
+            run_model.temperature_header(header, 125.0)
+
+
+COLTREE = """.subckt rom_coltree BL0 BL1 BL2 BL3 S0 S0B S1 S1B PCLK SN VDD VSS
+XMA3 BL3 S0 M1 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XMB1 M1 S1 SN VSS sg13_lv_nmos w=0.60u l=0.15u ng=1 m=1
+XMPC SN PCLK VDD VDD sg13_lv_pmos l=0.13u ng=1 m=1
+.ends
+"""
+
+
+def test_device_size_of_the_passes():
+    assert run_model.device_size(COLTREE, "rom_coltree", "XMA3") == pytest.approx((0.50e-6, 0.13e-6))
+    assert run_model.device_size(COLTREE, "rom_coltree", "XMB1") == pytest.approx((0.60e-6, 0.15e-6))
+    for instance in ("XMA9", "XMPC"):
+        with pytest.raises(model.ModelError):
+            run_model.device_size(COLTREE, "rom_coltree", instance)
+
+
+def test_threshold_sigmas_from_the_kit_and_the_netlist():
+    sigmas = run_model.threshold_sigmas(COLTREE, KIT_LIBRARY)
+    assert sigmas["cell"] == pytest.approx(0.0039 / math.sqrt(0.30 * 0.13))
+    assert sigmas["pass1"] == pytest.approx(0.0039 / math.sqrt(0.50 * 0.13))
+    assert sigmas["pass2"] == pytest.approx(0.0039 / math.sqrt(0.60 * 0.15))
+
+
+def test_shifted_group_lowers_the_gates_it_shifts():
+    trees = {"REF": (0.0, 0.0, 0.0), "CELL": (0.1, 0.0, 0.0), "PASS1": (0.0, 0.09, 0.0), "PASS2": (0.0, 0.0, 0.08)}
+    text = run_model.shifted_group("H", "margin", trees, 2e-15, (0.1e-12, 1e-6), 3e-15, 5e-15)
+    lines = text.splitlines()
+    assert text.count("rom_coltree") == 4
+    assert "VSHIFT_CELL WL_CELL WL -0.1" in lines
+    assert "VSHIFT_S0_PASS1 S0_PASS1 S0_H -0.09" in lines
+    assert "VSHIFT_S1_PASS2 S1_PASS2 S1_H -0.08" in lines
+    assert sum(1 for line in lines if line.startswith("VSHIFT")) == 3
+    assert any(line.startswith("XCELL_CELL_0 BL_CELL WL_CELL ") for line in lines)
+    assert any(line.startswith("XCELL_CELL_0_0 BL_CELL_0 WL ") for line in lines)
+    assert any(line.startswith("XTREE_PASS1 ") and " S0_PASS1 S0B_H S1_H S1B_H " in line for line in lines)
+    assert any(line.startswith("XTREE_PASS2 ") and " S0_H S0B_H S1_PASS2 S1B_H " in line for line in lines)
+    assert text.count("XSENSE_REF SN_REF HI ") == 1
+    with pytest.raises(model.ModelError):
+        run_model.shifted_group("H", "margin", dict(list(trees.items())[:3]), 2e-15, (0.1e-12, 1e-6), 3e-15, 5e-15)
+
+
+def test_mission_group_holds_the_test_pin_low():
+    trees = {f"W{index}": (0.1 * index, 0.0, 0.0) for index in range(4)}
+    text = run_model.shifted_group("G0", "mission", trees, 2e-15, (0.1e-12, 1e-6), 3e-15, 5e-15)
+    assert text.count(" LO PCLK SO_") == 4
+
+
+def test_names_control_lists_the_trees():
+    text = run_model.names_control(["REF", "WEAK"], ["WEAK"])
+    assert "set columns = ( ref weak )" in text.splitlines()
+    assert "set sloped = ( weak )" in text.splitlines()
 
 
 def test_select_group_types_out_four_trees():
@@ -303,6 +444,49 @@ def test_good_simulation_gives_its_figures(tmp_path, monkeypatch):
     assert runner.run("trip", ["trip_mission", "trip_margin"]) == {"trip_mission": 0.6, "trip_margin": 0.4}
 
 
+SHIFT_PRINT = """echo 'needed_ns_ref = 1.1'
+echo 'dout_ns_ref = 1.2'
+echo 'needed_ns_weak = -1'
+echo 'dout_ns_weak = 2.5'
+echo 'needed_ns_a = 1.0'
+echo 'dout_ns_a = 1.1'
+echo 'needed_ns_b = 1.0'
+echo 'dout_ns_b = -1'
+echo 'slope_v_per_ns_weak = 1.5'
+"""
+
+
+def test_shift_block_reads_unfinished_reads_as_none(tmp_path, monkeypatch):
+    bin_folder = fake_ngspice(tmp_path, SHIFT_PRINT)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    monkeypatch.setattr(run_model, "shifted_group", lambda *args: "* trees\n")
+    runner = run_model.Runner(tmp_path / "run", HEADER, "* cells\n")
+    trees = {"REF": (0.0, 0.0, 0.0), "WEAK": (0.25, 0.0, 0.0), "A": (0.0, 0.0, 0.0), "B": (0.0, 0.0, 0.0)}
+    result = run_model.shift_block(runner, [("H", "margin", trees)], {"t_wordline": 2e-9, "vdd": 1.08},
+                                   (0, 0, 0, 0), {"WEAK": 0.41})
+    assert result["REF"]["needed"] == pytest.approx(1.1e-9)
+    assert result["REF"]["dout"] == pytest.approx(1.2e-9)
+    assert result["WEAK"]["needed"] is None
+    assert result["WEAK"]["dout"] == pytest.approx(2.5e-9)
+    assert result["WEAK"]["slope"] == pytest.approx(1.5e9)
+    assert result["B"]["dout"] is None
+    assert "slope" not in result["REF"]
+    params = (tmp_path / "run" / "shift" / "params.spice").read_text()
+    assert "level_weak=0.41" in params and "t_stop=1.4e-08" in params
+    assert "set sloped = ( weak )" in (tmp_path / "run" / "shift" / "names.spice").read_text()
+
+
+def test_shift_block_missing_a_figure_fails(tmp_path, monkeypatch):
+    bin_folder = fake_ngspice(tmp_path, SHIFT_PRINT.replace("echo 'slope_v_per_ns_weak = 1.5'\n", ""))
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    monkeypatch.setattr(run_model, "shifted_group", lambda *args: "* trees\n")
+    runner = run_model.Runner(tmp_path / "run", HEADER, "* cells\n")
+    trees = {"REF": (0.0, 0.0, 0.0), "WEAK": (0.25, 0.0, 0.0), "A": (0.0, 0.0, 0.0), "B": (0.0, 0.0, 0.0)}
+    with pytest.raises(model.ModelError):
+        run_model.shift_block(runner, [("H", "margin", trees)], {"t_wordline": 2e-9, "vdd": 1.08},
+                              (0, 0, 0, 0), {"WEAK": 0.41})
+
+
 def test_bench_exits_non_zero_when_a_block_fails(tmp_path, monkeypatch):
     bin_folder = fake_ngspice(tmp_path, "echo garbage\n")
     monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
@@ -325,15 +509,30 @@ def test_bench_without_its_environment_fails(monkeypatch):
 import check_screen  # noqa: E402
 
 
-def write_window(folder, low, high):
+SCREEN = {"screen_high_half_ns": 1.72, "screen_sigma_ps_healthy": 30.0, "weak_shift_mv": 251.0, "weak_temp_c": -40}
+
+
+def write_window(folder, low, high, **changes):
+    figures = dict(SCREEN, screen_high_min_ns=low, screen_high_max_ns=high, **changes)
     path = folder / "model.json"
-    path.write_text('{"figures": {"screen_high_min_ns": %s, "screen_high_max_ns": %s}}' % (low, high))
+    path.write_text(json.dumps({"corner": "slow", "temp": "125.0", "figures": figures}))
     return str(path)
 
 
 def test_screen_window_holding_the_high_time_passes(tmp_path, capsys):
     assert check_screen.main(["check_screen.py", write_window(tmp_path, 1.65, 2.94)]) == 0
-    assert "inside the screen window" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "inside the screen window" in out
+    assert "slow at 125.0 C" in out
+    assert "threshold 251 mV high" in out and "at -40 C" in out
+
+
+@pytest.mark.parametrize("half, sigma, rate", [(1.72, 30.0, "9.9e-10"), (1.6, 50.0, "9.9e-10"), (1.78, 30.0, "3.2e-05")])
+def test_screen_reports_the_healthy_failure_rate_at_the_high_time(tmp_path, capsys, half, sigma, rate):
+    # 1.9 ns lies 6, 6 and 4 sigma above the healthy 50% point
+    path = write_window(tmp_path, 1.65, 2.94, screen_high_half_ns=half, screen_sigma_ps_healthy=sigma)
+    check_screen.main(["check_screen.py", path])
+    assert f"probability of {rate}" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("low, high", [(1.98, 3.26), (1.2, 1.85), (2.9, 1.6)])
@@ -342,8 +541,12 @@ def test_screen_window_missing_the_high_time_fails(tmp_path, capsys, low, high):
     assert "outside the screen window" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("text", ["", "{}", '{"figures": {"screen_high_min_ns": 1.6}}',
-                                  '{"figures": {"screen_high_min_ns": "x", "screen_high_max_ns": 2}}'])
+@pytest.mark.parametrize("text", ["", "{}", "[]", '{"figures": {"screen_high_min_ns": 1.6}}',
+                                  '{"figures": {"screen_high_min_ns": "x", "screen_high_max_ns": 2}}',
+                                  json.dumps({"figures": dict(SCREEN, screen_high_min_ns=1.6)}),
+                                  json.dumps({"figures": dict(SCREEN, screen_high_min_ns=1.6, screen_high_max_ns="nan")}),
+                                  json.dumps({"figures": dict(SCREEN, screen_high_min_ns=1.6, screen_high_max_ns=2.9,
+                                                              screen_sigma_ps_healthy=0)})])
 def test_unreadable_window_fails(tmp_path, text):
     path = tmp_path / "model.json"
     path.write_text(text)

@@ -39,7 +39,8 @@ C {lab_pin.sym} -20 380 0 0 {name=l14 lab=SO}
 C {lab_pin.sym} 20 410 0 0 {name=l15 lab=SOB}
 C {lab_pin.sym} 20 380 0 0 {name=l16 lab=VDD}
 T {weak PMOS puts the SOB threshold low, so MR engages early} 120 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=MBN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=MBN l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.55u pulls SOB and its drawn wire down fast, so MR ends a cold margin read in time} 120 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 510 0 0 {name=l17 lab=SOB}
 C {lab_pin.sym} -20 540 0 0 {name=l18 lab=SO}
 C {lab_pin.sym} 20 570 0 0 {name=l19 lab=VSS}

@@ -48,7 +48,7 @@ CD3 DOUT3 0 20f
 .control
 save v(CLK) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(VDD)
 + v(xcore.xpath.wlen) v(xcore.xpath.wl15)
-+ v(xcore.xpath.sn0) v(xcore.xpath.sn1) v(xcore.xpath.sn2) v(xcore.xpath.sn3)
++ v(xcore.xpath.xslice0.sn) v(xcore.xpath.xslice1.sn) v(xcore.xpath.xslice2.sn) v(xcore.xpath.xslice3.sn)
 tran 20p 16n
 
 let vsup = v(VDD)[0]
@@ -70,7 +70,7 @@ foreach bit 0 1 2 3
   let t_dout = 1
   let t_sn = 1
   meas tran t_dout WHEN v(DOUT$bit)=$&vhalf RISE=1 TD=11.9n
-  meas tran t_sn WHEN v(xcore.xpath.sn$bit)=$&vhalf FALL=1 TD=11.9n
+  meas tran t_sn WHEN v(xcore.xpath.xslice{$bit}.sn)=$&vhalf FALL=1 TD=11.9n
   let access_ns = (t_dout - t_clk)*1e9
   let sense_node_ns = (t_sn - t_clk)*1e9
   echo "access_ns_bit$bit = $&access_ns"

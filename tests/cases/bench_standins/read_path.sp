@@ -42,10 +42,9 @@ Xkeep15 BL15 VDD VSS rom_keeper
 Xinput CLK A0 A1 A2 A3 A4 A5 EN BIST_SEL BIST_A0 BIST_A1 BIST_A2 BIST_A3 BIST_A4 BIST_A5
 + PCLK WLEN LCLK AT0 AT1 AT2 AT3 AT4 AT5 AB0 AB1 AB2 AB3 AB4 AB5 VDD VSS rom_input
 
-* inner nets of bit 1
+* inner nets of bit 1, SN and SO inside its slice
 Ewl15 WL15 VSS stim_wl15 0 1
-Esn1 SN1 VSS stim_sn1 0 1
-Eso1 SO1 VSS stim_so1 0 1
+Xslice1 VSS standin_slice
 
 * outputs
 Edout0 DOUT0 VSS stim_dout0 0 1
@@ -109,3 +108,7 @@ Rab5 AB5 VSS 1meg
 Ekeep KEEP VSS stim_keeper 0 1
 Rkeep KEEP BL 1k
 .ends rom_keeper
+.subckt standin_slice VSS
+Esn SN VSS stim_sn1 0 1
+Eso SO VSS stim_so1 0 1
+.ends standin_slice

@@ -6,20 +6,23 @@ serom is a 64-word by 4-bit mask ROM read path on IHP SG13G2 (sg13_lv devices, 1
  CLK, A[5:0], EN ──┐
  BIST_A, BIST_SEL ─┤
                    ▼
-            ┌────────────┐ PCLK, WLEN, LCLK   ┌──────────────────┐
-            │ rom_input  │───────────────────►│ rom_rowdec       │ WL[15:0]
-            │ latches,   │ AT/AB[5:0]         │ predecode, NAND3,├─────────┐
-            │ clock gate │───────────────────►│ wordline drivers │ S0,S1   │
-            └────────────┘                    └──────────────────┘         ▼
-                                   ┌────────────────────────────────────────────┐
-                          PCLK ───►│ rom_array 16 x 16 cells, precharge PMOS    │
-                                   │ rom_keeper on every bitline                │
-                                   └───────────────┬────────────────────────────┘
-                                                   │ BL[15:0]
-                                   ┌───────────────▼──────────┐   ┌───────────┐   ┌───────────┐
-                                   │ rom_coltree (4 per bit)  │SN │ rom_sense │SO │ rom_latch │──► DOUT[3:0]
-                                   └──────────────────────────┘──►│ TM_MARGIN │──►│   LCLK    │
-                                                                  └───────────┘   └───────────┘
+            ┌────────────┐ PCLK, WLEN, LCLK   ┌────────────────┐  ┌──────────────────┐
+            │ rom_input  │───────────────────►│ rom_rowdec     │  │ rom_wlcolumn  [D]│ WL[15:0]
+            │ latches,   │ AT/AB[5:0]         │ predecoders,   ├─►│ 16 wordline      ├─────────┐
+            │ clock gate │───────────────────►│ tree selects   │  │ drivers          │         │
+            └────────────┘                    └───────┬────────┘  └──────────────────┘         ▼
+                                                      │ S0,S1  ┌────────────────────────────────────┐
+                                             PCLK ────┼───────►│ rom_array  16 x 16 cells,       [D]│
+                                                      │        │ precharge PMOS                     │
+                                                      │        ├────────────────────────────────────┤
+                                                      │        │ rom_keeper row, one a bitline   [D]│
+                                                      │        └─────────────────┬──────────────────┘
+                                                      │                          │ BL[15:0]
+                                                      │        ┌─────────────────▼──────────────────┐
+                                                      └───────►│ rom_slice x 4                   [D]│
+                                          TM_MARGIN, LCLK ────►│ column tree, sense inverter, latch ├──► DOUT[3:0]
+                                                               └────────────────────────────────────┘
+ [D] drawn in Magic, simulated from its extraction; the other blocks are schematics with estimated wires
  serom_bist (SystemVerilog): CLK, BIST_START, DOUT ──► BIST_A, BIST_SEL, BIST_SIG, BIST_PASS, BIST_DONE
 ```
 

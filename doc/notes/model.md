@@ -24,7 +24,10 @@ The worst-case read is word 63 after word 0, as in the access bench. Its four bi
 | stored 1 read wrong | P_1 = Q((t_high + t_close - t_need) / sigma_t) | t_close from the CLK fall to the LCLK fall |
 | stored 0 read wrong after a 1 | P_0 = Q((V_BL(t_low - t_pre) - V_trip) / sigma_trip), V_BL(t) = VDD (1 - exp(-t / tau_pre)) | tau_pre from the bitline's precharge to 0.9 VDD in the tree block |
 | per read | P = 1 - (1 - P_1)(1 - P_0) | |
-| weak cell | t_SN(I) = a + b / I through the healthy and the 2 um cell | tree block |
+| threshold sigma of a device | sigma_VT = A_VT / sqrt(W L), A_VT = 3.9 mV um for sg13_lv_nmos | sg13g2_lv_nmos_delvto_mm of the kit's mismatch library, sg13g2_moslv_mismatch.lib, which the mismatch model cards (sg13g2_moslv_mod_mismatch.lib) divide by sqrt(W L) in um2; W and L of the cell from the generator, of the passes from rom_coltree |
+| screen spread, healthy read | sigma_s = sqrt(sigma_t^2 + sum over cell, level-1 and level-2 pass of (dt_i / z)^2), z = Q^-1(10^-9) = 6.0 | dt_i is the delay of the margin read when device i alone is raised by z sigma_VT, shift block |
+| weak cell | the cell threshold shift at which t_acc reaches 3.0 ns, at -40 C and at 125 C, the smaller of the two | shift block at both temperatures, with the decoder block run again at the other one |
+| screen spread, weak read | the same with the two passes only, and sigma_t at the weak read's own SN slope | shift block |
 
 Q is the upper tail of the standard normal distribution. The access and the trip time of each bit use the capacitance of that bit's own column, and the worst bit gives the figure. The period curves take a 50% duty cycle, and the high-time curves an 8 ns period.
 
@@ -35,21 +38,38 @@ Q is the upper tail of the standard normal distribution. The access and the trip
 | decoder.sp | rom_input and rom_rowdec with the extracted array, the four column trees, sense inverters and latches as their load, word 63 after word 0 | CLK to WLEN, WLEN to WL15, wordline rise, precharge off and on, latch close |
 | trip.sp | rom_sense with rom_latch as its load, DC sweep downward in both modes, at the corner and 20 times with the kit's mismatch models and seeds 1 to 20 | trip points and their sigma |
 | bitline.sp | bitlines of 1, 8 and 16 cells built from the kit's devices with the cell geometry and drain junction of the extraction, precharge device, keeper and the wire of column 7 | cell current, discharge times |
-| tree.sp | one select group for each mode: four column trees on select lines from the decoder's inverters, every input a 16-cell bitline with its cell on, sense inverters, latches and 20 fF on DOUT; the selected input of one tree holds a 2 um weak cell | bitline and sense node at the trip, sense, latch and DOUT delays, slope at the trip, bitline precharge |
+| tree.sp | one select group for each mode: four column trees on select lines from the decoder's inverters, every input a 16-cell bitline with its cell on, sense inverters, latches and 20 fF on DOUT; the selected input of one tree holds a 2 um weak cell, which the screen no longer uses | bitline and sense node at the trip, sense, latch and DOUT delays, slope at the trip, bitline precharge |
 | noise.sp | rom_sense and rom_latch held at each trip point, .noise from SN to SO | input-referred noise from 1 kHz to 1 / (2 t_sense) |
+| shift.sp | select groups as in tree.sp, in which a source in series with the gate raises the threshold of the selected cell or of a tree's level-1 (S0) or level-2 (S1) pass | time from the wordline to the latch's inner node and to DOUT, slope of SN at the margin trip |
 | core_read.sp | the whole core, word 63 after word 0, transistors | access of each bit |
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the model integrates the small-signal input-referred noise of the sense inverter at its trip point over the band that one read passes. In margin mode the sense inverter has hysteresis and its operating point at the trip is not unique, so the noise deck holds SN 10 mV above the falling trip point with SO started low, on the branch that a read follows.
 
-The timing spread holds only the trip mismatch and the noise, as the specification asks. Mismatch of the cell, the tree and the decoder is not in it. The transistor mismatch rows of the access bench show a much wider spread, 1.80 to 1.93 ns at slow over 20 samples, so the failure-rate curves are steeper than a real part's.
+The timing spread of the failure-rate curves holds only the trip mismatch and the noise, as the specification asks. Mismatch of the cell, the tree and the decoder is not in it. The transistor mismatch rows of the access bench show a much wider spread, 1.80 to 1.93 ns at slow over 20 samples, so the failure-rate curves are steeper than a real part's. The margin screen below adds the threshold mismatch of the cell and of the two passes on the read path.
+
+A raised threshold slows the read more than in proportion (at slow, 125 C a cell 60 mV high delays the latch by 80 ps, 90 mV by 130 ps and 118 mV by 187 ps), so each device's share of the spread is the secant from 0 to z sigma. That share is exact for one device at the tail and larger than the true one where several devices share the tail, so the screen spread errs wide. The kit also gives mismatch of the mobility (factuo), width and length, and the sense inverter, keeper, latch and decoder have their own. None of these is in the screen spread.
 
 ## Margin screen from the model
 
-The tester reads every word in margin mode at 1.08 V and 125 C and judges the held DOUT (see the datasheet). The model sets the CLK high time of that read from two figures at the tester corner:
-- the shortest high time at which a healthy read fails at most once in 10^9 (screen_high_min_ns);
-- the longest high time at which a cell that just misses the 3.0 ns access limit in mission mode still fails the margin read at least 1 - 10^-9 of the time (screen_high_max_ns). The model finds that cell as the current at which the mission access reaches 3.0 ns on the line t_SN = a + b / I.
+The tester reads every word in margin mode at 1.08 V and 125 C and judges the held DOUT (see the datasheet). The model sets the CLK high time of that read from two figures at the tester's condition:
+- the shortest high time at which a healthy cell fails the margin read at most once in 10^9 (screen_high_min_ns), with the spread of the trip, the noise and the threshold mismatch of the cell and its two passes;
+- the longest high time at which the weak cell still fails the margin read at least 1 - 10^-9 of the time (screen_high_max_ns).
 
-`make model_screen` runs the model at slow and 125 C and checks that the margin deck's 1.9 ns high time lies between the two.
+The weak cell is the one that misses the 3.0 ns access limit in mission mode first over the mission temperatures. A cell whose threshold is raised is that cell at every temperature, so the model searches the threshold shift at which its mission access reaches 3.0 ns at -40 C and at 125 C at the corner's own process and supply, and keeps the smaller. The search steps the shift from 0.1 to 0.8 VDD, then runs four shifts inside the bracket and draws a line between the two nearest. At slow, sf and fs the weak cell is set at -40 C, where a raised threshold costs the most current.
+
+The run prints the shifts at both temperatures (weak_shift_mv_m40, weak_shift_mv_125), the chosen one (weak_shift_mv, weak_temp_c), the threshold sigmas (vt_sigma_mv_*), the delays at z sigma (screen_delay_ps_*, screen_weak_delay_ps_*), the two spreads and the 50% points of the healthy and the weak read (screen_high_half_ns, screen_weak_half_ns). `make model_screen` runs the model at slow and 125 C, and `make model_screen_corners` at slow, sf and fs at 1.08 V and 125 C. Both check the margin decks' 1.9 ns high time against each window with model/check_screen.py, which also prints the model's chance that a healthy cell fails at that high time.
+
+| Process at 1.08 V, 125 C | Healthy 50% point | Screen spread, healthy | Healthy limit | Weak cell | Weak 50% point | Screen spread, weak | Weak limit | 1.9 ns |
+|---|---|---|---|---|---|---|---|---|
+| slow | 1.721 ns | 33.6 ps | 1.923 ns | 251 mV high, at -40 C (326 mV at 125 C) | 2.413 ns | 12.9 ps | 2.336 ns | outside, 23 ps below the healthy limit |
+| sf | 1.375 ns | 26.7 ps | 1.535 ns | 303 mV high, at -40 C (392 mV at 125 C) | 2.183 ns | 14.0 ps | 2.099 ns | inside |
+| fs | 1.242 ns | 18.3 ps | 1.352 ns | 377 mV high, at -40 C (470 mV at 125 C) | 2.094 ns | 11.3 ps | 2.026 ns | inside |
+
+These are from `make model_screen_corners` on a copy of commit efb8605 with the model changes of this note, and the slow row is the same in `make model_screen`. At slow the cell's threshold sigma is 19.7 mV (0.30 by 0.13 um) and each pass's 15.3 mV (0.50 by 0.13 um). Raised by 6.0 sigma, they delay the healthy margin read by 187, 55 and 51 ps. The trip and noise alone give 2.3 ps of spread, and with them the healthy limit was 1.735 ns. The weak cell was set at slow, 125 C before, where it carried 26% of a healthy cell's current and the weak limit came to 2.903 ns.
+
+The weak-cell search and the shift block cost about 140 s of one thread at each corner: the model bench took 208 s at slow, 125 C, against 70 s without them, and at tt, whose own temperature is neither end, the search runs the decoder block twice more.
+
+The three windows overlap from 1.923 to 2.026 ns. The 1.9 ns of the margin decks lies 179 ps above the healthy 50% point at slow, which is 5.3 sigma, so the model gives a healthy cell there a chance of 5e-8 to fail the margin read, above the 10^-9 that the screen is set for. `make model_screen` therefore ends with "lies outside the screen window" on the unchanged design. The transistor check of the healthy side under mismatch is in doc/notes/margin.md.
 
 ## Design failures met
 
@@ -61,6 +81,8 @@ The tester reads every word in margin mode at 1.08 V and 125 C and judges the he
 | 52 mV of noise in margin mode | .noise solved the margin sense inverter on its tripped branch, where the gain from SN is small | bias 10 mV above the falling trip with SO started low |
 | a SPICE number such as 1..5f raised a Python ValueError instead of the model's own error | the number pattern allowed any run of digits and points | the pattern takes one decimal point, and a known-answer test covers it |
 | a weak margin read did not finish | the tree block kept the wordline high for 3.5 ns, shorter than a 2 um cell's margin read once the follower was drawn shorter | the wordline stays high for 6.5 ns |
+| the shift block stopped with an ngspice error | a measure of a read that never finishes (a cell shifted by 0.4 VDD or more) fails, and ngspice prints the failure as an error | the deck measures an edge only after vecmin or vecmax shows that the node crossed, and prints -1 otherwise |
+| no such variable column.xb | in a control loop ngspice reads $column.xb as one variable name | the inner node is written v(xlatch_{$column}.xb) |
 
 ## Results
 
@@ -84,8 +106,10 @@ The model picks bit 1 (column 7, 16 cells) as the worst bit at every corner, and
 | the same, array without shields | 1.634 ns | fails at 1.60 ns, passes at 1.65 ns | working tree of commit 1596bec |
 | mission access with the 2.00 um weak cell at slow, 125 C | 3.73 ns | DOUT never rises within the 4 ns high phase | commit d160088, weak cell drawn in a copy |
 | the same, array without shields | 3.31 ns | 3.635 ns | 1596bec and a923cab |
+| healthy margin read of word 63, bit 1 at slow, 1.08 V, 125 C under mismatch, 50% point and sigma | 1.721 ns, 33.6 ps | 1.705 to 1.736 ns, 32.9 to 39.9 ps over its three reads, from the failing share of 100 samples at 1.70 and 1.75 ns | `make model_screen` and `make margin_mismatch`, on a copy of commit efb8605 with the changes of this note |
+| mission access with the cell of word 63, bit 1 250 mV high at slow, -40 C | 2.99 ns | 3.028 ns | the model as above, and the transistor read of the design review (C2) |
 
-The model reads the weak cell about 9% fast on the array without shields, and faster than the transistors on the shielded one. The tree block simulates that very cell, so the gap lies in how the block differs from the core around a slow read. Its cause was not isolated. The screen window keeps a margin of 1.0 ns on the weak side, more than that error.
+The model reads the 2 um weak cell about 9% fast on the array without shields, and faster than the transistors on the shielded one. The tree block simulates that very cell, so the gap lies in how the block differs from the core around a slow read. Its cause was not isolated. A cell with a raised threshold, which the screen now uses, reads only 1.3% fast at 3.0 ns, and the weak side of the window keeps a margin of 0.43 ns above the 1.9 ns high time at slow and 0.13 ns at fs.
 
 ## Planted fault on the model
 

@@ -1,0 +1,36 @@
+# Maximum clock
+
+The read bench reads all 64 words of the default content in the order 0, 63, 1, 62, and so on, changes each address 0.1 ns after the rise, and checks DOUT at the CLK fall and 0.2 ns before the next rise. The committed deck runs at 8 ns (125 MHz). To find the shortest period, you step the period down with the duty cycle held at 50%, so the high time that the fall check allows shrinks with it.
+
+## Running the steps
+
+The steps are a make target outside CI:
+
+    make max_clock
+
+which writes one deck for each period with `python3 benches/read_gen.py content/serom.hex --period P --out build/max_clock_read_P.sp` (8, 6, 5, 4.5, 4 and 3.5 ns) and runs
+
+    signoff sim benches/max_clock.toml read_8 read_6 read_5 read_4_5 read_4 read_3_5 -j 3 --out build/signoff/max_clock
+
+benches/max_clock.toml holds the library and array of signoff/serom.toml, the slow corner (ss, 1.08 V, -40 C, worst passives) and the fast corner (ff, 1.32 V, 125 C, best passives), and one row for each period with the read bench's own limit of no wrong word. The decks are written into build/ only, because their includes are relative to the deck's own folder, and the committed benches/read.sp keeps its 8 ns. The periods that lose a word fail their rows, so the command ends with exit status 1. Read the table that it prints. The twelve runs take about 7 minutes on three cores.
+
+## Results
+
+The run was made on a copy of commit efb8605 (`git rev-parse --short HEAD`) with uncommitted changes, namely the period option of read_gen.py and the files of this target. The leaf cells come from their schematics and the array from its extraction, without mismatch.
+
+| Period | Words wrong, slow, -40 C | Power, slow | Words wrong, fast, 125 C | Power, fast |
+|---|---|---|---|---|
+| 8 ns | 0 | 0.094 mW | 0 | 0.156 mW |
+| 6 ns | 0 | 0.122 mW | 0 | 0.201 mW |
+| 5 ns | 0 | 0.144 mW | 0 | 0.237 mW |
+| 4.5 ns | 0 | 0.159 mW | 0 | 0.261 mW |
+| 4 ns | 1 | 0.177 mW | 0 | 0.291 mW |
+| 3.5 ns | 55 | 0.202 mW | 0 | 0.329 mW |
+
+The shortest period that reads every word is 4.5 ns (222 MHz) at slow, -40 C. At 4 ns the read first stops at word 63, bit 1, the second read of the run (after word 0): DOUT is 0.678 V at the CLK fall, below the 0.756 V (70% of VDD) that a 1 needs, and it reads right 0.2 ns before the next rise. At 3.5 ns 55 words are wrong, all at the fall check and none at the late check. Word 63, bit 1 is the slowest read (row 15 holds all ones and column 7 a cell in every row), and its access at slow, -40 C is 1.934 ns, so a 2.0 ns high time leaves DOUT short of its full level at the fall. The output latch holds later, at the LCLK fall, which is why the late check still passes.
+
+The fast corner read every word at every step down to 3.5 ns, so its limit lies below the steps that were run.
+
+The wrong words were found from the DOUT levels that the deck measures, in the order of its check loop, in each run's log under build/signoff/max_clock/spec/.
+
+The steps were not run with mismatch or at the other corners, and the self-test and the margin read were not run at the shorter periods. Note that the self-test takes DOUT at the CLK fall, which is the check that fails first.
