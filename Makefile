@@ -69,9 +69,12 @@ build/layout/%.gds: layout/%.tcl
 	  | HOME=$(CURDIR)/$(@D)/home magic -dnull -noconsole -rcfile $(MAGICRC) > $*.log 2>&1
 	@test -s $(@D)/$*.mag && test -s $@ || { echo "Magic wrote no layout, see $(@D)/$*.log"; exit 1; }
 
-# layout picture for the notes
+# layout pictures for the notes, the tall keeper and slice drawn narrow
 layout_png: layout
 	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/rom_array.gds doc/plots/rom_array_layout.png
+	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/rom_wlcolumn.gds doc/plots/rom_wlcolumn_layout.png
+	$(PYTHON_EXE) doc/plots/layout_png.py --width 160 build/layout/rom_keeper.gds doc/plots/rom_keeper_layout.png
+	$(PYTHON_EXE) doc/plots/layout_png.py --width 160 build/layout/rom_slice.gds doc/plots/rom_slice_layout.png
 
 # compile the self-test for d_cosim
 rtl: build/rtl/serom_bist.vvp

@@ -134,3 +134,43 @@ The built read path was reviewed device by device and bench by bench, with short
      - The same 20-sample run then passed every sample (access 1.911 to 1.981 ns on the schematic). access_mismatch and access_checks_mismatch (10 samples at each temperature end at slow): no wrong sample, access at most 2.011 ns at -40 C and 1.951 ns at 125 C.
 
 The stretch row for droop without the keeper was missed on the first drawn array, 320.2 mV at fast against 100 mV (commit a923cab). About 2.4 fF of a bitline's 7 fF was coupling to its two neighbours, and the droop bench reads the lone 0 of column 9 while columns 8 and 10 fall. A grounded Metal2 shield now runs between every two bitlines at a 0.82 um column pitch instead of 0.71 um. On commit d160088 the droop without the keeper is 39.9 mV and meets the stretch row. The shields double a bitline's wiring capacitance, so the worst access rose from 1.843 to 1.934 ns, and the margin read's healthy limit at slow, 125 C from about 1.62 to about 1.72 ns, still below its 1.9 ns high time (doc/notes/layout.md and the note on the margin read).
+
+Review of the signed-off design and of the drawn-macro plan
+-----------------------------------------------------------
+
+The signed-off design was read again with the margin screen simulated under threshold shifts, the read bench stepped to shorter periods, and the plan for the drawn macro read against the built blocks. The findings below are covered by the runs named in each row. M1 and M3 to M5 concern the assembled macro and its views, which are not built yet, and have no row here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 30 26 26
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and figure
+   * - C1 screen's healthy limit
+     - medium
+     - The healthy limit of the margin screen (1.735 ns at slow, 125 C) counted only the sense trip's mismatch and noise, about 2 ps of timing sigma, while a cell 60 mV high delays SO by 75 ps there.
+     - The model adds the threshold mismatch of the cell (19.7 mV sigma for 0.30 by 0.13 um) and of its two passes (15.3 mV each for 0.50 by 0.13 um), from the kit's mismatch library, with the read time's sensitivity to each from a block run with the threshold shifted. The healthy read's timing sigma becomes about 32 ps.
+     - ``make margin_mismatch`` (100 fixed-seed samples of the short margin read at slow, 1.08 V, 125 C, schematic slice, copy of efb8605 with the model change): 0 of 100 samples wrong at 1.9 ns, 40 at 1.75 ns and 99 at 1.70 ns, a sigma of 33 to 40 ps against the model's 33.6 ps. The same run on commit 7240acf, with the slices drawn: 0 of 100 samples wrong at 1.9 ns, 32 at 1.75 ns and 97 at 1.70 ns. A normal fit to the failing shares of word 63, bit 1 gives a 50% point of 1.714 to 1.727 ns and a sigma of 29 to 32 ps, so a healthy limit (6.0 sigma) of 1.889 to 1.916 ns against the model's 1.876 ns. The first read after word 0 fails at 1.9 ns with a chance of about 2e-8, above the aim of 10^-9, so the high time is listed as open in signoff/pending.
+   * - C2 weak-cell temperature
+     - low
+     - The model's weak cell was the one that misses 3.0 ns at slow, 125 C, while a weak cell misses 3.0 ns first at -40 C.
+     - The weak cell is a raised threshold, searched at both temperature ends, and the smaller shift that reaches 3.0 ns is kept. The screen window is checked at slow, sf and fs.
+     - ``make model_screen_corners`` on the tree of commit 7240acf, drawn slices: windows at 1.08 V, 125 C of 1.876 to 2.311 ns at slow (weak cell 257 mV high, which misses 3.0 ns first at -40 C), 1.497 to 2.064 ns at sf (307 mV) and 1.337 to 2.014 ns at fs (382 mV), and 1.9 ns lies inside all three. On a copy of efb8605 with the slices as schematics the slow window began at 1.923 ns, 23 ps above 1.9 ns.
+   * - C3 binary content message
+     - low
+     - A content file holding bytes 0x00 to 0x08 was refused with the bytes printed raw.
+     - An unprintable byte is printed as an escape (``'\x00'``).
+     - tests/test_generator.py writes bytes 0x00 to 0x08 and expects exit status 2, the escaped bytes and the line number in the message, and no output written.
+   * - C4 maximum clock unstated
+     - low
+     - The datasheet gave no maximum clock, and at slow, -40 C a read at 4 ns lost word 63, bit 1 on the falling-edge check.
+     - The read bench's period is stepped at slow, -40 C and fast, 125 C, and the datasheet states the shortest period that reads every word.
+     - ``make max_clock`` on commit 7240acf, drawn blocks from their extractions: slow, -40 C reads every word down to 4.5 ns (222 MHz) and loses bit 2 of words 49 and 17 at 4 ns on the falling-edge check (0.635 and 0.736 V, both read right 0.2 ns before the next rise). Fast, 125 C reads every word down to 3.5 ns. The datasheet states 4.5 ns. On a copy of efb8605 with the leaves as schematics the limit was the same, with word 63, bit 1 lost at 4 ns.
+   * - M2 keepers in the slice
+     - medium
+     - A slice holding the keepers would keep them in the extraction of the droop bench's second core, so droop_nokeeper_mv would print the figure with keepers.
+     - The keepers are a drawn leaf of their own, rom_keeper, 0.82 um wide, sixteen in a row under the array, listed beside rom_array in signoff/serom_array.toml. The slice holds the column tree, the sense inverter and the output latch only.
+     - droop bench on the drawn blocks (``bash .ci/run`` on commit 7240acf): droop_nokeeper_mv 69.4 mV with no keeper in the second core's extraction, against droop_mv 4.95 mV with the keepers, at fast. It was 39.9 mV before the slices were drawn, and the rise comes from the slice's bitline pins, which have no shields between them. droop_array 4.69 mV with sixteen drawn keepers (serom_array.toml).

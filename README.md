@@ -42,32 +42,32 @@ To build everything and pass the tests (pytest, then `signoff run` on each confi
 
 ## Results
 
-The figures below come from `signoff run signoff/serom.toml` and `signoff run signoff/serom_array.toml` on commit d160088. The leaf cells are simulated from their schematics with estimated wire loads outside the array, and the array, the drawn core, from its Magic extraction (capacitance only). The model_agreement row compares the read-path model with the transistors, and every other transistor row comes from the simulated circuit. The sign-off labels each row "on the schematic" because the leaf cells above the array have no layout yet, while the array itself is simulated from its extraction.
+The figures below come from `bash .ci/run` on commit 7240acf, which ran `signoff run` on every configuration in signoff/. The cell array, the keeper row, the four bit slices and the wordline driver column are drawn, and every core bench simulates their Magic extractions (capacitance only). The remaining leaf cells (the clock, latch, predecoder and select gates) are simulated from their schematics with estimated wire loads, which is why the sign-off labels each row "on the schematic". The model_agreement row compares the read-path model with the transistors, and every other transistor row comes from the simulated circuit.
 
 <!-- results rows: written by doc/results.py from build/signoff/serom/spec -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock rise to DOUT, mission mode, worst word and bit, on the extracted array, from transistors | at most 3 | 1.9335 | ns | slow temp=-40 | 0.7726 | 1.9335 | met on the schematic |
+| clock rise to DOUT, mission mode, worst word and bit, on the extracted array, from transistors | at most 3 | 1.9102 | ns | slow temp=-40 | 0.76561 | 1.9102 | met on the schematic |
 | words of the content read wrong at 125 MHz in mission mode, typical corner alone, from transistors | at most 0 | 0 | words | tt | 0 | 0 | met on the schematic |
 | words of the content read wrong at 125 MHz in mission mode, every corner, from transistors | at most 0 | 0 | words | tt | 0 | 0 | met on the schematic |
-| droop of a precharged bitline after 10 ns of evaluation with the keeper, from transistors | at most 100 | 4.714 | mV | fast | 4.714 | 4.714 | met on the schematic |
-| sense inverter trip point in mission mode as a fraction of VDD, from the schematic | at least 0.45, at most 0.65 | 0.602 | VDD | sf | 0.51581 | 0.602 | met on the schematic |
-| mission trip point minus margin trip point at the same corner, from the schematic | at least 60 | 161.58 | mV | slow | 161.58 | 334.47 | met on the schematic |
-| sigma of the mission trip point, untrimmed, fixed-seed mismatch on the schematic | at most 10 | 5.6405 | mV | tt, sigma of 50 samples | 5.6405 | 5.6405 | met on the schematic |
-| supply power reading the content pattern at 125 MHz, from transistors | at most 0.3 | 0.11968 | mW | tt | 0.11968 | 0.11968 | met on the schematic |
+| droop of a precharged bitline after 10 ns of evaluation with the keeper, from transistors | at most 100 | 4.947 | mV | fast | 4.947 | 4.947 | met on the schematic |
+| sense inverter trip point in mission mode as a fraction of VDD, from the schematic | at least 0.45, at most 0.65 | 0.60201 | VDD | sf | 0.51581 | 0.60201 | met on the schematic |
+| mission trip point minus margin trip point at the same corner, from the schematic | at least 60 | 161.58 | mV | slow | 161.58 | 333.87 | met on the schematic |
+| sigma of the mission trip point, untrimmed, fixed-seed mismatch on the schematic | at most 10 | 5.6389 | mV | tt, sigma of 50 samples | 5.6389 | 5.6389 | met on the schematic |
+| supply power reading the content pattern at 125 MHz, from transistors | at most 0.3 | 0.12689 | mW | tt | 0.12689 | 0.12689 | met on the schematic |
 | the self-test MISR signature equals the generator's expected value, from transistors with the logic | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
-| model access time against the transistors' at the same corner | at most 10 | 1.1728 | % | slow | 0.173 | 1.1728 | met on the schematic |
+| model access time against the transistors' at the same corner | at most 10 | 0.84827 | % | fast | 0.016296 | 0.84827 | met on the schematic |
 | failed checks of the self-checking logic bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | outputs still unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | worst setup slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 | 0.1086 | ns | tt | 0.1086 | 0.1086 | met |
 | worst hold slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 | 0.1887 | ns | tt | 0.1887 | 0.1887 | met |
 | violations left after detailed routing of the logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| clock rise to DOUT on the extracted array at slow | at most 2 | 1.9335 | ns | slow temp=-40 | 1.903 | 1.9335 | met on the schematic (stretch) |
-| the same droop with the keeper removed | at most 100 | 39.924 | mV | fast | 39.924 | 39.924 | met on the schematic (stretch) |
+| clock rise to DOUT on the extracted array at slow | at most 2 | 1.9102 | ns | slow temp=-40 | 1.882 | 1.9102 | met on the schematic (stretch) |
+| the same droop with the keeper removed | at most 100 | 69.366 | mV | fast | 69.366 | 69.366 | met on the schematic (stretch) |
 | wrong DOUT samples in the access bench (setup case, address changed 0.1 ns after the rise, margin reads) | at most 0 | 0 | samples | tt temp=-40 | 0 | 0 | met on the schematic |
 | words read wrong in the held DOUT of a margin read with a 1.9 ns CLK high time, each word after a 1 and a 0 on every bit, at 1.08 V and 125 C | at most 0 | 0 | words | tt temp=125 vdd=1.08 | 0 | 0 | met on the schematic |
 | words read wrong in the held DOUT of a short margin read of word 63 after a 0 and after an F, 1.9 ns CLK high time, at 1.08 V and 125 C | at most 0 | 0 | words | tt temp=125 vdd=1.08 | 0 | 0 | met on the schematic |
-| clock rise to DOUT under fixed-seed mismatch, every sample, at slow | at most 3 | 2.0109 | ns | slow temp=-40 sample 9 | 1.8942 | 2.0109 | met on the schematic |
+| clock rise to DOUT under fixed-seed mismatch, every sample, at slow | at most 3 | 1.9969 | ns | slow temp=-40 sample 9 | 1.8708 | 1.9969 | met on the schematic |
 | wrong DOUT samples in the access bench under fixed-seed mismatch, every sample, at slow | at most 0 | 0 | samples | slow temp=-40 sample 1 | 0 | 0 | met on the schematic |
 | mission trip minus margin trip under fixed-seed mismatch, every sample, from the schematic | at least 60 | 145.79 | mV | slow sample 26 | 145.79 | 198.45 | met on the schematic |
 | wrong DOUT samples after a self-test run is aborted while CLK is high, and in the self-test reads before it, from transistors with the logic | at most 0 | 0 | samples | tt | 0 | 0 | met on the schematic |
@@ -75,7 +75,7 @@ The figures below come from `signoff run signoff/serom.toml` and `signoff run si
 | wrong DOUT samples of the aborted self-test case under fixed-seed mismatch, every sample, at slow | at most 0 | 0 | samples | slow temp=-40 sample 1 | 0 | 0 | met on the schematic |
 | self-test outputs not low after the abort under fixed-seed mismatch, every sample, at slow | at most 0 | 0 | samples | slow temp=-40 sample 1 | 0 | 0 | met on the schematic |
 
-From `signoff run signoff/serom.toml` on commit d160088, leaf cells from their schematics and the array from its extraction.
+From `bash .ci/run` on commit 7240acf, which ran `signoff run signoff/serom.toml`, with the array, keeper row, bit slices and wordline column from their extractions and the other leaf cells from their schematics.
 <!-- end results rows -->
 
 Access at each corner and temperature end, mission mode:
@@ -83,32 +83,41 @@ Access at each corner and temperature end, mission mode:
 <!-- results access: written by doc/results.py from build/signoff/serom/spec/values.csv -->
 | Corner | -40 C | 125 C |
 |---|---|---|
-| tt | 1.157 ns | 1.212 ns |
-| slow | 1.934 ns | 1.903 ns |
-| fast | 0.773 ns | 0.851 ns |
-| sf | 1.559 ns | 1.525 ns |
-| fs | 1.476 ns | 1.470 ns |
+| tt | 1.147 ns | 1.201 ns |
+| slow | 1.910 ns | 1.882 ns |
+| fast | 0.766 ns | 0.843 ns |
+| sf | 1.534 ns | 1.504 ns |
+| fs | 1.471 ns | 1.463 ns |
 
-From `signoff run signoff/serom.toml` on commit d160088, leaf cells from their schematics and the array from its extraction.
+From `bash .ci/run` on commit 7240acf, which ran `signoff run signoff/serom.toml`, with the array, keeper row, bit slices and wordline column from their extractions and the other leaf cells from their schematics.
 <!-- end results access -->
 
-The drawn array (signoff/serom_array.toml, SIGNOFF PASS on commit d160088) is DRC clean in the kit's KLayout deck, matches its schematic in LVS (159 devices, 35 ports), holds the droop_array row with 4.68 mV at fast, and covers 191.93 um2 (15.03 by 12.77 um). A grounded Metal2 shield runs between every two bitlines, so a held bitline no longer follows its falling neighbours. The droop without the keeper at fast fell from 320.2 mV (`signoff run signoff/serom.toml` on commit a923cab, before the shields) to 39.9 mV (the same run on d160088) and meets its stretch row, while the worst access at slow, -40 C rose from 1.843 to 1.934 ns in the same two runs. The project's own rule script (`make rules`, run by `make test` in the CI run on commit f220021) finds no LU.b or wide-line spacing violation on the drawn array.
+Four blocks are drawn, each by a short Magic script of the project's own, and each configuration of kind analog ended SIGNOFF PASS in the same CI run, DRC clean in the kit's KLayout deck and matched in LVS.
 
-![rom_array layout](doc/plots/rom_array_layout.png)
+| Block | Configuration | Size | Devices | Row on the block alone |
+|---|---|---|---|---|
+| rom_array, 16 by 16 cells and precharge | serom_array.toml | 15.03 by 12.77 um, 191.93 um2 | 159 | droop_array 4.69 mV at fast (limit 100 mV), with the drawn keepers |
+| rom_keeper, one a bitline, sixteen abutting under the array | serom_array.toml | 0.82 by 4.42 um | 1 | (droop_array) |
+| rom_slice, column tree, sense inverter and output latch of one bit | serom_slice.toml | 3.28 by 35.42 um, 116.18 um2 | 30 | trip_slice 0.516 to 0.602 VDD (limit 0.45 to 0.65) |
+| rom_wlcolumn, sixteen wordline drivers | serom_wordline.toml | 22.89 by 11.81 um, 270.33 um2 | 128 | wordline_rise 0.091 ns at slow (limit 0.30 ns, the project's own) |
 
-The read-path model (model/) builds the access time from block simulations at each corner and agrees with the transistors within 0.17% (sf) to 1.17% (slow) in the model_agreement row of the run on d160088. Its figures are labelled as the model's in the datasheet, which also gives its trip sigma, noise estimate and failure rate against the clock, and the margin screen that it sets. The other rows above come from transistors, except the logic and flow rows. The logic rows come from the Icarus bench around the behavioural macro model (rtl/serom_macro.sv) and the reset test, and the flow rows from serom_bist through the stock OpenROAD flow (flow/run_flow.py).
+The keeper row and four slices abut under the array, so every bitline meets its keeper and its slice pin at its column's x (0.82 um pitch), and each wordline driver's output meets its wordline at the array's left edge on the 0.57 um row pitch. The keepers stay a block of their own, so the droop bench's second core has no keeper in its extraction: droop_no_keeper is 69.4 mV against 4.95 mV with the keepers. It was 39.9 mV before the slices were drawn, because the slice's bitline pins have no shields between them and couple a falling neighbour into the held bitline. The project's own rule script (`make rules`, in the same CI run) finds no LU.b or wide-line spacing violation on any drawn block. A grounded Metal2 shield runs between every two bitlines in the array. The control block and the assembled macro are not drawn yet.
 
-The fault stage of each configuration plants these faults in a copy of the project, and each must be caught. `bash .ci/run` on commit f220021 caught all five, and both configurations ended SIGNOFF PASS:
+![rom_array layout](doc/plots/rom_array_layout.png) ![rom_wlcolumn layout](doc/plots/rom_wlcolumn_layout.png)
+
+The read-path model (model/) builds the access time from block simulations at each corner and agrees with the transistors within 0.02% (tt) to 0.85% (fast) in the model_agreement row of the same run. Its tree block takes the drawn slice's wiring on the bitline and the sense node from the slice's extraction. Its figures are labelled as the model's in the datasheet, which also gives its trip sigma, noise estimate and failure rate against the clock, and the margin screen that it sets with the threshold mismatch of the cell and its passes. The other rows above come from transistors, except the logic and flow rows. The logic rows come from the Icarus bench around the behavioural macro model (rtl/serom_macro.sv) and the reset test, and the flow rows from serom_bist through the stock OpenROAD flow (flow/run_flow.py).
+
+The fault stage of each configuration plants these faults in a copy of the project, and each must be caught. `bash .ci/run` on commit 7240acf caught all five:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | margin_reset_gate | the gate of rom_sense's margin reset device on VSS | trip_margin row |
-| margin_follower_length | rom_sense's margin follower drawn with a 2 um channel instead of 10 um | the model at slow, 125 C puts the 1.9 ns margin read high time outside its screen window (`make model_screen`) |
+| margin_follower_length | the margin follower drawn with a 2 um channel instead of 10 um, in rom_sense and in the slice layout | the model at slow, 125 C puts the 1.9 ns margin read high time outside its screen window (`make model_screen`) |
 | misr_low_bits | DOUT added into MISR bits 3 to 0 instead of 0, 4, 8 and 12 | logic_bench row (a dead 5, A, 5, A row cancels) |
 | contact_gate_space | contacts 0.11 um from the gate in the layout writer | DRC of signoff/serom_array.toml |
 | weak_cell_margin | the cell of word 63, bit 1 drawn with a 2.00 um channel | margin_short row |
 
-signoff/pending is empty: every row of the specification is built and met.
+signoff/pending holds two rows. access_macro of the locked serom_macro.limits.toml waits for the assembled macro. margin_high_time is the project's own: the 1.9 ns high time of the margin read misses its aim of one healthy failure in 10^9 reads in a fit to a fixed-seed mismatch run on the drawn slices (doc/notes/margin.md). Every other row of the specification is built and met.
 
 ## Sign-off
 
@@ -121,17 +130,17 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | content/ | default content, a characterisation pattern |
 | rom/ | the content generator and its committed outputs (array netlist, Magic script of the array, expected signature) |
 | xschem/ | leaf cells as xschem schematics |
-| spice/ | blocks above the leaves (rom_input, rom_rowdec, serom_datapath, serom_core) |
+| spice/ | blocks above the leaves (rom_slice, rom_wlcolumn, rom_input, rom_rowdec, serom_datapath, serom_core) |
 | rtl/ | serom_bist, the self-test, and serom_macro, a behavioural model of the macro for integrators |
 | model/ | the read-path model: its equations, the bench that runs its block decks, and the margin screen check |
 | flow/ | the OpenROAD flow configuration, constraints and script of serom_bist |
-| benches/ | ngspice testbenches (access, read, margin, margin_short, droop, trip, bist, bist_abort, array), the writer of the read and margin benches, and the crossings configuration |
-| layout/ | the script that measures LU.b and the wide-line spacing on the drawn array |
-| signoff/ | serom.toml and serom_array.toml, the locked limits of each, and pending |
+| benches/ | ngspice testbenches (access, read, margin, margin_short, droop, trip, bist, bist_abort, array, slice, wordline), the writer of the read and margin benches, and the configurations of the crossings, the maximum clock and the margin mismatch run |
+| layout/ | the Magic scripts of the keeper, the bit slice and the wordline column, and the script that measures LU.b and the wide-line spacing on every drawn block |
+| signoff/ | serom.toml, serom_array.toml, serom_slice.toml and serom_wordline.toml, the locked limits (serom_macro.limits.toml waits for the assembled macro), and pending |
 | tests/ | pytest tests, the logic bench and reset test in tests/logic/, own inputs and bench stand-ins in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design notes, plots and the writer of the results tables |
 
-Besides `make test`, `make logic`, `make flow` and `make model_screen` run the logic bench, the flow and the model's margin screen check alone, `make setup_sweep` sweeps the address and EN setup (recorded in doc/notes/setup_sweep.md), `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (recorded in doc/notes/crossings.md), `make layout_png` draws the layout picture, and `make plots` redraws the datasheet plots after a sign-off run. `python3 doc/results.py --label "..."` rewrites the results tables of this file and the datasheet from the last run.
+Besides `make test`, `make logic`, `make flow` and `make model_screen` run the logic bench, the flow and the model's margin screen check alone, `make setup_sweep` sweeps the address and EN setup (recorded in doc/notes/setup_sweep.md), `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (recorded in doc/notes/crossings.md), `make model_screen_corners` checks the screen window at slow, sf and fs, `make margin_mismatch` runs the short margin read under 100 fixed-seed mismatch samples (doc/notes/margin.md), `make max_clock` steps the read bench's period (doc/notes/max_clock.md), `make layout_png` draws the array's layout picture, and `make plots` redraws the datasheet plots after a sign-off run. `python3 doc/results.py --label "..."` rewrites the results tables of this file and the datasheet from the last run.
 
 ## Tools and packages
 

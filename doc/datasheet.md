@@ -2,7 +2,7 @@
 
 serom is a 64-word by 4-bit clocked dynamic NOR mask ROM read path for IHP SG13G2, built from sg13_lv devices. It runs from 1.08 to 1.32 V and from -40 to 125 C. You apply an address while CLK is low, and the word appears on DOUT during the high phase. DOUT holds from the falling edge until the next rising edge.
 
-Unless a table says otherwise, the figures come from `signoff run signoff/serom.toml` and `signoff run signoff/serom_array.toml` on commit d160088. Transistor figures simulate the cell array from its Magic extraction (capacitance only) and the leaf cells above it from their schematics, with estimated wire loads outside the array. The trip points come from the schematic of the sense inverter. Figures from the read-path model are marked as such.
+Unless a table says otherwise, the figures come from `bash .ci/run` on commit 7240acf, which ran `signoff run` on signoff/serom.toml, serom_array.toml, serom_slice.toml and serom_wordline.toml. Transistor figures simulate the cell array, the keeper row, the four bit slices and the wordline driver column from their Magic extractions (capacitance only), and the clock, latch, predecoder and select gates from their schematics with estimated wire loads. The trip points come from the schematic of the sense inverter, and the slice's own trip row from its extraction. Figures from the read-path model are marked as such.
 
 ## Pins
 
@@ -30,29 +30,33 @@ A cycle with EN low at the rising edge leaves the array idle, and DOUT keeps the
 | Parameter | Value | Condition |
 |---|---|---|
 | clock frequency | 125 MHz | tested |
-| access time, CLK rise to DOUT (50%), mission mode | 1.934 ns max | slow, 1.08 V, -40 C |
-| access time under fixed-seed mismatch | 2.011 ns max | slow, 1.08 V, -40 C, worst of 10 samples (1.951 ns at 125 C) |
+| access time, CLK rise to DOUT (50%), mission mode | 1.910 ns max | slow, 1.08 V, -40 C |
+| access time under fixed-seed mismatch | 1.997 ns max | slow, 1.08 V, -40 C, worst of 10 samples (1.947 ns at 125 C) |
 | address setup to CLK rise, A[5:2] and A[1:0] | 0.5 ns | tested at every corner and both temperatures, and under mismatch at slow |
 | EN setup to CLK rise | 0.5 ns | tested, in both directions (the sweep below passes from 0.3 ns) |
 | address and EN hold after CLK rise | 0.1 ns | tested at every corner and both temperatures, and under mismatch at slow |
 | DOUT valid | from the access time until 0.2 ns before the next rise, at least | tested |
-| CLK to WLEN | 0.791 ns | slow, 125 C |
+| CLK to WLEN | 0.808 ns | slow, 125 C |
+| wordline rise, 10% to 90%, slowest row into the drawn array | 0.091 ns max | slow, 1.08 V, -40 C, extracted column and array (limit 0.30 ns) |
+| clock period, 50% duty | 4.5 ns min (222 MHz) | slow, 1.08 V, -40 C, every word read, `make max_clock` on commit 7240acf; 2 words wrong at 4 ns on the fall check; fast, 125 C reads every word down to 3.5 ns |
 
 Access time at each corner:
 
 <!-- results access: written by doc/results.py from build/signoff/serom/spec/values.csv -->
 | Corner | -40 C | 125 C |
 |---|---|---|
-| tt | 1.157 ns | 1.212 ns |
-| slow | 1.934 ns | 1.903 ns |
-| fast | 0.773 ns | 0.851 ns |
-| sf | 1.559 ns | 1.525 ns |
-| fs | 1.476 ns | 1.470 ns |
+| tt | 1.147 ns | 1.201 ns |
+| slow | 1.910 ns | 1.882 ns |
+| fast | 0.766 ns | 0.843 ns |
+| sf | 1.534 ns | 1.504 ns |
+| fs | 1.471 ns | 1.463 ns |
 
-From `signoff run signoff/serom.toml` on commit d160088, leaf cells from their schematics and the array from its extraction.
+From `bash .ci/run` on commit 7240acf, which ran `signoff run signoff/serom.toml`, with the array, keeper row, bit slices and wordline column from their extractions and the other leaf cells from their schematics.
 <!-- end results access -->
 
 ![Access time at each corner and temperature](plots/access_corners.png)
+
+The wordline rise row is the project's own, because the specification names no row for the wordline column alone. A straight edge reaches 50% at 0.625 of its 10% to 90% rise after it starts, so the 0.19 ns that the access budget allows from WLEN to the wordline at 50% at slow leaves at most 0.19 / 0.625 = 0.30 ns of rise. The drawn column rises in 0.061 (fast) to 0.091 ns (slow) into the drawn array's row 15, which holds all ones, and WLEN to the wordline at 50% is 0.203 ns at slow in the same bench, where WLEN comes from an ideal source through 1 kohm (`signoff run signoff/serom_wordline.toml` in `bash .ci/run` on commit 7240acf).
 
 The access bench reads 15 words per run. It applies one address exactly at the setup time, moves A[1:0] at the setup time, changes every other address 0.1 ns after the rise, drops EN at the setup time before one rise and raises it 0.1 ns after it, and checks that DOUT holds through two idle cycles. It checks DOUT at every falling edge and 0.2 ns before the next rise. No run had a wrong sample, at any corner, temperature end or mismatch sample.
 
@@ -62,9 +66,9 @@ The access bench reads 15 words per run. It applies one address exactly at the s
 
 | Parameter | Value | Condition |
 |---|---|---|
-| supply power, reading the default content at 125 MHz | 0.120 mW | tt, 1.2 V, 27 C |
-| same | 0.156 mW | fast, 1.32 V, 125 C |
-| same | 0.094 mW | slow, 1.08 V, -40 C |
+| supply power, reading the default content at 125 MHz | 0.127 mW | tt, 1.2 V, 27 C |
+| same | 0.165 mW | fast, 1.32 V, 125 C |
+| same | 0.099 mW | slow, 1.08 V, -40 C |
 
 The read bench reads all 64 words in the order 0, 63, 1, 62, and so on, with 20 fF on each DOUT. Every corner read every word right.
 
@@ -90,32 +94,32 @@ The read-path model in model/ builds the access time of the worst-case read (wor
 
 | Corner | Model access | Transistor access | Error | Model access, margin mode |
 |---|---|---|---|---|
-| tt | 1.164 ns | 1.171 ns | 0.58% | 1.352 ns |
-| slow | 1.912 ns | 1.934 ns | 1.17% | 2.896 ns |
-| fast | 0.854 ns | 0.852 ns | 0.26% | 0.921 ns |
-| sf | 1.524 ns | 1.526 ns | 0.17% | 1.723 ns |
-| fs | 1.464 ns | 1.476 ns | 0.85% | 1.865 ns |
+| tt | 1.162 ns | 1.162 ns | 0.02% | 1.334 ns |
+| slow | 1.901 ns | 1.910 ns | 0.46% | 2.771 ns |
+| fast | 0.851 ns | 0.844 ns | 0.85% | 0.915 ns |
+| sf | 1.516 ns | 1.505 ns | 0.71% | 1.691 ns |
+| fs | 1.462 ns | 1.472 ns | 0.66% | 1.841 ns |
 
 The budget of the worst bit (bit 1, column 7 with 16 cells) at slow, from the model:
 
 | Stage | Time |
 |---|---|
-| CLK pin to WLEN | 0.798 ns |
-| WLEN to the wordline at 50% | 0.188 ns |
-| wordline to the sense node at the trip point, of which the column tree takes 0.339 ns | 0.502 ns |
-| sense inverter | 0.154 ns |
-| latch and DOUT driver into 20 fF | 0.270 ns |
-| total | 1.912 ns |
+| CLK pin to WLEN | 0.806 ns |
+| WLEN to the wordline at 50% | 0.202 ns |
+| wordline to the sense node at the trip point, of which the column tree takes 0.313 ns | 0.475 ns |
+| sense inverter | 0.145 ns |
+| latch and DOUT driver into 20 fF | 0.273 ns |
+| total | 1.901 ns |
 
-At slow a cell sinks 60.3 uA, and a bitline carries 8.90 fF plus 0.283 fF for each cell on it, so it slews at 6.59, 5.40 and 4.47 V/ns with 1, 8 and 16 cells.
+At slow a cell sinks 60.4 uA, and a bitline carries 8.69 fF plus 0.289 fF for each cell on it, so it slews at 6.72, 5.49 and 4.54 V/ns with 1, 8 and 16 cells.
 
 | Corner | Trip sigma, mission | Trip sigma, margin | Noise, mission (estimate) | Noise, margin (estimate) |
 |---|---|---|---|---|
-| tt | 5.57 mV | 5.97 mV | 0.87 mV | 1.87 mV |
-| slow | 6.08 mV | 5.79 mV | 1.22 mV | 1.85 mV |
-| fast | 5.94 mV | 6.78 mV | 0.89 mV | 2.10 mV |
-| sf | 5.67 mV | 6.30 mV | 0.98 mV | 2.16 mV |
-| fs | 5.50 mV | 5.63 mV | 0.93 mV | 1.81 mV |
+| tt | 5.57 mV | 5.97 mV | 0.93 mV | 1.88 mV |
+| slow | 6.08 mV | 5.79 mV | 1.23 mV | 1.84 mV |
+| fast | 5.94 mV | 6.98 mV | 0.89 mV | 2.11 mV |
+| sf | 5.67 mV | 6.32 mV | 0.98 mV | 2.17 mV |
+| fs | 5.50 mV | 5.63 mV | 0.93 mV | 1.82 mV |
 
 The trip sigma comes from 20 fixed-seed mismatch runs of the sense inverter in the model bench, untrimmed. The noise figures are estimates: ngspice has no periodic noise analysis and its devices are silent in a transient, so the model integrates the input-referred noise of the sense inverter, held at its trip point, from 1 kHz up to the inverse of twice its delay.
 
@@ -123,21 +127,21 @@ The model turns the trip mismatch and the noise into a spread of the time at whi
 
 | Corner | Shortest period for 10^-9 failures per read, mission | Same, margin mode | Shortest CLK high time at 8 ns, mission | Same, margin mode |
 |---|---|---|---|---|
-| tt | 1.77 ns | 2.13 ns | 0.88 ns | 1.07 ns |
-| slow | 2.95 ns | 4.90 ns | 1.47 ns | 2.45 ns |
-| fast | 1.30 ns | 1.43 ns | 0.65 ns | 0.72 ns |
-| sf | 2.39 ns | 2.78 ns | 1.20 ns | 1.39 ns |
-| fs | 2.20 ns | 2.99 ns | 1.10 ns | 1.50 ns |
+| tt | 1.76 ns | 2.09 ns | 0.88 ns | 1.05 ns |
+| slow | 2.92 ns | 4.65 ns | 1.46 ns | 2.32 ns |
+| fast | 1.30 ns | 1.42 ns | 0.65 ns | 0.71 ns |
+| sf | 2.37 ns | 2.71 ns | 1.19 ns | 1.36 ns |
+| fs | 2.20 ns | 2.94 ns | 1.10 ns | 1.47 ns |
 
 ![Read failure rate against the clock period, model](plots/failure_rate.png)
 
-The 8 ns period of 125 MHz lies far beyond every one of these limits. Note that the spread holds only the trip mismatch and the noise. Mismatch of the cell, the column tree and the decoder is not in the model, and the access bench's fixed-seed mismatch run at slow spreads the access from 1.894 to 2.011 ns. Keep the datasheet's timing, not these limits, as the operating condition.
+The 8 ns period of 125 MHz lies far beyond every one of these limits. Note that the spread of these curves holds only the trip mismatch and the noise. The margin screen below adds the threshold mismatch of the cell and its two passes, while mismatch of the decoder is not in the model, and the access bench's fixed-seed mismatch run at slow spreads the access from 1.871 to 1.997 ns. The read bench at slow, -40 C stops at a 4 ns period, above the model's 2.92 ns, for the same reason and because the bench checks DOUT at the CLK fall. Keep the datasheet's timing, not these limits, as the operating condition.
 
 ## Bitline droop
 
-A precharged bitline that reads a 0 beside fifteen off cells falls by 4.71 mV in 10 ns of evaluation at fast, 1.32 V, 125 C with its keeper (limit 100 mV), and the drawn array alone gives 4.68 mV. Without the keeper it falls by 39.9 mV, which meets the 100 mV of the stretch row. The precharge clock couples the bitline 18.2 mV above VDD at the rise, and droop is measured from the precharged level before the rise.
+A precharged bitline that reads a 0 beside fifteen off cells falls by 4.95 mV in 10 ns of evaluation at fast, 1.32 V, 125 C with its keeper (limit 100 mV), and the drawn array with sixteen drawn keepers alone gives 4.69 mV. Without the keeper it falls by 69.4 mV, which meets the 100 mV of the stretch row. The precharge clock couples the bitline 18.4 mV above VDD at the rise, and droop is measured from the precharged level before the rise.
 
-The droop bench reads the lone 0 of column 9 while columns 8 and 10 fall. A grounded Metal2 shield runs between every two bitlines, so a falling neighbour couples only 0.1 to 0.3 fF into a held bitline and its dip on the drawn array is 17.7 mV. Without the shields the same bitline dipped by 348 mV, and 320 mV stayed after 10 ns without the keeper.
+The droop bench reads the lone 0 of column 9 while columns 8 and 10 fall. A grounded Metal2 shield runs between every two bitlines in the array, so a falling neighbour couples only 0.1 to 0.3 fF into a held bitline there, and its dip on the drawn array is 16.8 mV. In the bit slice the bitlines run from the top edge down to the tree passes with no shield between them, and the slice's extraction couples neighbouring bitlines by about 0.09 fF, so the droop without the keeper rose from 39.9 mV with the slice's schematic to 69.4 mV with its extraction. The keeper holds the bitline against it.
 
 ## Margin read
 
@@ -150,7 +154,15 @@ To screen weak cells:
 4. Strobe the held DOUT between 1.0 ns after the CLK fall and 0.2 ns before the next rise, and compare it with the expected content.
 5. Set TM_MARGIN low. Reject the part if any word reads wrong.
 
-The high time comes from the read-path model at the tester's corner (slow, 1.08 V, 125 C, `make model_screen` on commit d160088). A healthy part fails a margin read at most once in 10^9 reads from a high time of 1.735 ns. A cell that just misses the 3.0 ns access limit in mission mode, which carries 26% of a healthy cell's current there, still fails a margin read at least 1 - 10^-9 of the time up to a high time of 2.903 ns. 1.9 ns lies inside that window, 0.17 ns above the healthy limit. The transistors agree: the short margin read of word 63 on the extracted array fails at 1.65 and 1.70 ns and passes at 1.75 and 1.80 ns, where the model puts the healthy 50% point at 1.721 ns. The result does not depend on the order in which you read the words, because the sense inverter's margin state is reset in every precharge phase.
+The high time comes from the read-path model at the tester's condition, 1.08 V and 125 C, on the drawn slices (`make model_screen_corners` on commit 7240acf). The model spreads a healthy read with the sense trip's mismatch and noise and with the threshold mismatch of the cell (19.7 mV sigma) and of its two tree passes (15.3 mV each), which gives a timing sigma of 31.9 ps at slow. It takes as weak the cell whose threshold is just high enough to miss the 3.0 ns access limit in mission mode at its worst temperature, which is -40 C at every process. A healthy cell fails a margin read at most once in 10^9 from the lower bound of the window below, and the weak cell still fails at least 1 - 10^-9 of its margin reads up to the upper bound.
+
+| Process at 1.08 V, 125 C | Healthy limit | Weak cell | Weak limit |
+|---|---|---|---|
+| slow | 1.876 ns | 257 mV high | 2.311 ns |
+| sf | 1.497 ns | 307 mV high | 2.064 ns |
+| fs | 1.337 ns | 382 mV high | 2.014 ns |
+
+1.9 ns lies inside every window of the model, 24 ps above the healthy limit at slow and 114 ps below the weak limit at fs, and the model gives a healthy cell a 7e-12 chance of failing it at slow. The transistors put the healthy limit a little higher. A fixed-seed mismatch run of the short margin read at slow, 1.08 V, 125 C (100 samples, `make margin_mismatch` on commit 7240acf) read every word right at 1.9 ns, and failed in 32 samples at 1.75 ns and in 97 at 1.70 ns. A normal fit to those shares gives the slowest read (word 63, bit 1, after word 0) a 50% point of 1.727 ns and a sigma of 31.6 ps, so a healthy limit of 1.916 ns, and a healthy cell fails its first read at 1.9 ns with a chance of about 2e-8. That misses the aim of 10^-9 and is listed as open. A high time of 1.95 ns would sit inside both limits at every process (above 1.916 ns and below the 2.014 ns weak limit at fs), but the margin decks and the rows have not been run at it. The result does not depend on the order in which you read the words, because the sense inverter's margin state is reset in every precharge phase.
 
 | Check | Result |
 |---|---|
@@ -197,9 +209,23 @@ serom contains no linear feedback amplifier and no self-biased block. The sense 
 
 ## Area
 
-The cell array with its precharge row covers 191.93 um2 (15.03 by 12.77 um, rom_array.area_um2 of `signoff run signoff/serom_array.toml`). Columns sit on a 0.82 um pitch, which holds a bitline, a grounded shield and two 0.21 um spaces, and rows on 0.57 um. The decoder, column trees, sense inverters and latches are not drawn yet, so no area is given for them.
+Four blocks are drawn so far, each by a short Magic script, and each is DRC clean in the kit's KLayout deck and matches its schematic in LVS. The figures come from `signoff run` of signoff/serom_array.toml, signoff/serom_slice.toml and signoff/serom_wordline.toml in `bash .ci/run` on commit 7240acf.
+
+| Block | Drawn size | Area | Devices in LVS |
+|---|---|---|---|
+| rom_array, cells and precharge row | 15.03 by 12.77 um | 191.93 um2 | 159 |
+| rom_keeper, one a bitline | 0.82 by 4.42 um (sixteen abut to 13.12 by 4.42 um) | 58.0 um2 for the row | 1 each |
+| rom_slice, one output bit | 3.28 by 35.42 um | 116.18 um2, 464.7 um2 for four | 30 each |
+| rom_wlcolumn, sixteen wordline drivers | 22.89 by 11.81 um | 270.33 um2 | 128 |
+| drawn so far | | 985 um2 | |
+
+The keeper's N-well reaches 0.10 um past its left edge and merges with its neighbour's, so the sign-off reports the drawn extent of one keeper (4.07 um2) while the cells abut on the 0.82 um column pitch. Columns sit on a 0.82 um pitch, which holds a bitline, a grounded shield and two 0.21 um spaces, and rows on 0.57 um. A slice holds the four bitlines of one output bit, so four slices abut under the keeper row with every bitline at its column's x. The slice is taller than its 25 um estimate, because the 2 by 10 um margin follower stands upright, the output driver and the margin switch are 3 um wide, and a 3.28 um row holds only three gates. The control block (rom_input, the predecoders and the tree-select drivers) is not drawn yet, so no macro area is given.
 
 ![rom_array layout](plots/rom_array_layout.png)
+
+![rom_wlcolumn layout](plots/rom_wlcolumn_layout.png)
+
+![rom_keeper layout](plots/rom_keeper_layout.png) ![rom_slice layout](plots/rom_slice_layout.png)
 
 ## Plots
 

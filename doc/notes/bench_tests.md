@@ -127,3 +127,5 @@ Three cases failed at first and exposed two bench bugs. Both benches were mended
 | droop, bitline not in the run | droop_mv = -1.001e6 | start was preset to -1 and finish to 1e3, so a failed measure printed a large negative droop. The presets are now the other way round (start 1e3, finish -1), which prints a droop of about 1e6 mV. |
 
 Every test passes on the current decks, and no case is a listed miss.
+
+The slice and wordline benches have tests of their own in the same form, tests/test_slice_bench.py and tests/test_wordline_bench.py, with their stand-ins tests/cases/bench_standins/slice.sp and wordline.sp. Their cases are listed in doc/notes/slice.md and doc/notes/wordline.md. Since the bit slices were drawn, the read path stand-in drives SN and SO of bit 1 inside a slice instance (Xslice1), because the access bench probes them there.

@@ -71,6 +71,26 @@ With 100 samples a share is known to about 5%, so each sigma to about 15%. The m
 
 The 1.9 ns high time therefore lies below the healthy limit, by 23 ps in the model and by 33 to 46 ps in the transistor fits. A healthy part is still read right at 1.9 ns in every one of the 100 samples, but the margin read does not meet its own aim of at most one healthy failure in 10^9. This is open. The windows of the model at slow, sf and fs (doc/notes/model.md) overlap from 1.923 to 2.026 ns, so a longer high time can meet both limits at every process, with about 50 ps to spare on each side at 1.975 ns. The margin decks and the procedure keep 1.9 ns until that high time is chosen and the margin rows and weak-cell fault are run at it.
 
+### The same run on the drawn slices
+
+`make margin_mismatch` was run again in a clean clone of commit 7240acf, where the bit slices, the keeper row and the wordline column are simulated from their extractions and MBN is 0.55 um. The second command was given `-j 5` in place of `-j 3`.
+
+| CLK high time | Samples with a wrong word | Word 63, bit 1 wrong after word 0 (first read) | After word 62 | After word 0 (third read) | Word 62, bit 1 |
+|---|---|---|---|---|---|
+| 1.70 ns | 97 of 100 | 80 | 69 | 71 | 22 |
+| 1.75 ns | 32 of 100 | 23 | 11 | 13 | 2 |
+| 1.9 ns | 0 of 100 | 0 | 0 | 0 | 0 |
+
+| Read | 50% point | Sigma | Healthy limit (50% point + 6.0 sigma) | Chance of a healthy cell failing at 1.9 ns |
+|---|---|---|---|---|
+| word 63, bit 1, after word 0, first read | 1.727 ns | 31.6 ps | 1.916 ns | 2e-8 |
+| word 63, bit 1, after word 62 | 1.714 ns | 29.0 ps | 1.889 ns | 8e-11 |
+| word 63, bit 1, after word 0, third read | 1.717 ns | 29.8 ps | 1.895 ns | 4e-10 |
+| word 62, bit 1 | 1.670 ns | 39.0 ps | 1.904 ns | 2e-9 |
+| model, drawn slices (`make model_screen_corners`) | 1.685 ns | 31.9 ps | 1.876 ns | 7e-12 |
+
+The drawn slices made the margin read faster, and on them the model's window at slow begins at 1.876 ns, below 1.9 ns. The transistor fits still put the healthy limit of the first read of word 63 at 1.916 ns, 16 ps above the high time, and the model's 50% point lies 42 ps earlier than the transistors'. The high time therefore stays open (signoff/pending). 1.95 ns would lie above every fitted limit and below the weak-cell limits of the model at slow, sf and fs (2.311, 2.064 and 2.014 ns).
+
 The 1.9 ns was first set before the model existed, from the same transistor search on the array without shields, where 1.60 ns failed and 1.65 ns passed (on commit 1596bec; an earlier search on a923cab had passed at 1.6 ns, so that point sits right on the edge). 1.6 ns plus a 0.3 ns guard band gave 1.9 ns. A first value of 2.1 ns came from the same search on the schematic with estimated wire loads (1.7 ns failed, 1.8 ns passed). On the array without shields the model put the healthy 50% point at 1.634 ns, between the same two transistor runs.
 
 ## Weak cell

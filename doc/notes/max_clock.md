@@ -16,7 +16,22 @@ benches/max_clock.toml holds the library and array of signoff/serom.toml, the sl
 
 ## Results
 
-The run was made on a copy of commit efb8605 (`git rev-parse --short HEAD`) with uncommitted changes, namely the period option of read_gen.py and the files of this target. The leaf cells come from their schematics and the array from its extraction, without mismatch.
+The run below was made by `make max_clock` in a clean clone of commit 7240acf, with the array, the keeper row, the bit slices and the wordline column simulated from their extractions and the other leaf cells from their schematics, without mismatch.
+
+| Period | Words wrong, slow, -40 C | Words wrong, fast, 125 C |
+|---|---|---|
+| 8 ns | 0 | 0 |
+| 6 ns | 0 | 0 |
+| 5 ns | 0 | 0 |
+| 4.5 ns | 0 | 0 |
+| 4 ns | 2 | 0 |
+| 3.5 ns | 55 | 0 |
+
+The shortest period that reads every word is 4.5 ns (222 MHz) at slow, -40 C. At 4 ns the read first stops on bit 2 of word 49 (DOUT 0.635 V at the CLK fall, below the 0.756 V, 70% of VDD, that a 1 needs) and of word 17 (0.736 V), both on the fall check, and both read right 0.2 ns before the next rise. Both bits sit on column 9, which holds fifteen cells. The fast corner read every word at every step down to 3.5 ns, so its limit lies below the steps that were run. The wrong words were found from the DOUT levels that the deck measures, in the order of its check loop, in each run's log under build/signoff/max_clock/spec/.
+
+### Before the blocks were drawn
+
+The first run, on a copy of commit efb8605 with uncommitted changes (the period option of read_gen.py and the files of this target), simulated every leaf above the array from its schematic with estimated wires.
 
 | Period | Words wrong, slow, -40 C | Power, slow | Words wrong, fast, 125 C | Power, fast |
 |---|---|---|---|---|
