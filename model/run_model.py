@@ -282,12 +282,21 @@ def names_control(names, sloped=()):
             ".endc\n")
 
 
+def temperature_line(lines):
+    """Index of the one .temp line of a header's lines."""
+    found = [i for i, line in enumerate(lines) if re.match(r"^\.temp\s", line)]
+    if len(found) != 1:
+        raise model.ModelError("the header needs exactly one .temp line")
+    return found[0]
+
+
 def header_temperature(header):
     """Temperature of the corner's header."""
-    found = [line.split() for line in header.splitlines() if re.match(r"^\.temp\s", line)]
-    if len(found) != 1 or len(found[0]) != 2:
-        raise model.ModelError("the header needs exactly one .temp line with one value")
-    return model.spice_number(found[0][1])
+    lines = header.splitlines()
+    words = lines[temperature_line(lines)].split()
+    if len(words) != 2:
+        raise model.ModelError("the header's .temp line needs exactly one value")
+    return model.spice_number(words[1])
 
 
 def kit_library():
@@ -304,10 +313,7 @@ def kit_library():
 def temperature_header(header, temp):
     """The corner's header at another temperature."""
     lines = header.splitlines()
-    found = [i for i, line in enumerate(lines) if re.match(r"^\.temp\s", line)]
-    if len(found) != 1:
-        raise model.ModelError("the header needs exactly one .temp line")
-    lines[found[0]] = f".temp {temp:g}"
+    lines[temperature_line(lines)] = f".temp {temp:g}"
     return "\n".join(lines) + "\n"
 
 

@@ -44,4 +44,5 @@ The fault stage of the same run took 642 s, because the faults run side by side 
 | 8c7768e | 20 min 38 s (115 min of CPU) | schematic with wire estimates, two weak-cell faults on the 64-word margin bench and the access bench |
 | 2f447f0 | 19 min 33 s (make test 1165 s: spec check 1057 s, faults 48 s) | extracted array, long pattern benches at reltol 1e-3, faults on the short margin deck and the trip bench; values.csv equal to that of the sign-off run on a923cab |
 | f220021 | 20 min 56 s (make test 1250 s: spec check 1010 s, faults 188 s) | shielded array, with the model bench at every corner, the abort case at every corner and under mismatch, the logic bench and the flow; the fault stage now runs the model at slow, 125 C twice for margin_follower_length; values.csv equal to that of the sign-off run on d160088 |
-| 7240acf | 34 min 1 s (make test 2041 s: spec check of serom.toml 1450 s, faults 470 s; serom_array, serom_slice and serom_wordline about 1 min together) | drawn keeper row, bit slices and wordline column simulated from their extractions; the model bench searches the weak cell's threshold shift at both temperature ends and takes about 210 s a corner; the fault margin_follower_length rebuilds the layout and runs the model at slow, 125 C twice. An earlier CI process that had been stopped by hand still ran its simulations for the first five minutes, so this wall time is high by up to that much |
+| 7240acf | 34 min 1 s (make test 2041 s: spec check of serom.toml 1450 s, faults 470 s) | drawn keeper row, bit slices and wordline column simulated from their extractions. Other simulations ran on the same machine during this run (a stopped earlier CI process for its first five minutes, then single-sample access runs and model runs), so this wall time is high |
+| aaabe13 | 23 min 48 s (make test 1428 s: spec check of serom.toml 1009 s, faults 328 s; serom_array, serom_slice and serom_wordline under a minute together) | the same design as 7240acf on a machine with nothing else running, and values.csv equal to that run's. The model bench searches the weak cell's threshold shift at both temperature ends (about 210 s a corner at slow, 125 C), and the fault margin_follower_length rebuilds the layout and runs the model at slow, 125 C twice |

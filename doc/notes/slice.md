@@ -155,4 +155,4 @@ The first slice bench swept BL0 through the tree with S0B and S1B high and read 
 
 ### Cold margin read too slow on the extraction
 
-With the slice simulated from its extraction in the core benches, `signoff run signoff/serom.toml` (working tree on efb8605) missed access_checks_mismatch: samples 5 and 7 of the ten at slow, -40 C read the margin word of the access bench too late for the held DOUT, with 4.106 ns from the CLK rise to DOUT in sample 5 against 3.9 ns of high time. The nominal margin read at slow, -40 C had grown from 2.98 ns on the schematic slice to 3.36 ns. In margin mode SO rises from PU, and the read finishes only once SOB falls and MR ties PU to VDD. SOB carries 2.3 fF of drawn wire to MR's gate and was pulled down by a 0.3 um MBN. The run of sample 5 repeated with the extracted capacitors of one net removed gave 3.13 ns without SOB's wire, 3.04 ns without SO's wire and a worse read without PU's, and with MBN widened in the extracted netlist 3.27 ns at 0.55 um and 3.04 ns at 0.80 um, while the mission access moved by 4 and 9 ps. MBN is now 0.55 um in the schematic and the layout, as wide as MN1 and MN2 in the same diffusion, with its SOB contact widened to match (Act.c). The trip points did not move (margin gap 161.6 mV at slow on the trip bench).
+With the slice simulated from its extraction in the core benches, `signoff run signoff/serom.toml` (working tree on efb8605) missed access_checks_mismatch: samples 5 and 7 of the ten at slow, -40 C read the margin word of the access bench too late for the held DOUT, with 4.106 ns from the CLK rise to DOUT in sample 5 against 3.9 ns of high time. The nominal margin read at slow, -40 C had grown from 2.98 ns on the schematic slice to 3.36 ns. In margin mode SO rises from PU, and the read finishes only once SOB falls and MR ties PU to VDD. SOB carries 2.3 fF of drawn wire to MR's gate and was pulled down by a 0.3 um MBN. The run of sample 5 repeated with the extracted capacitors of one net removed gave 3.13 ns without SOB's wire, 3.04 ns without SO's wire and a worse read without PU's, and with MBN widened in the extracted netlist 3.27 ns at 0.55 um and 3.04 ns at 0.80 um, while the mission access moved by 4 and 9 ps. MBN is now 0.55 um in the schematic and the layout, as wide as MN1 and MN2 in the same diffusion, with its SOB contact widened to match (Act.c). The trip points did not move (margin gap 161.6 mV at slow on the trip bench). A waveform of sample 5 at slow, -40 C after the change, drawn from a rerun of its deck on commit 7240acf, shows SO resting near 0.65 V on PU, which sits at the follower's level, until SOB falls and MR returns PU to VDD. DOUT then rises 3.25 ns after the CLK rise, about 1.1 ns before LCLK falls, and every sample of access_checks_mismatch passes (`bash .ci/run` on commit 7240acf).
