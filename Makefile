@@ -11,7 +11,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
 .PHONY: all netlists rom rtl test pytest rules signoff crossings read_tt plots clean
 .PHONY: layout layout_png
-.PHONY: logic flow model_screen setup_sweep
+.PHONY: logic flow model_screen setup_sweep en_setup_sweep low_sweep
 .PHONY: model_screen_corners margin_mismatch max_clock
 
 all: netlists rom rtl layout
@@ -25,7 +25,8 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # rebuild the generated views beside the committed ones
-rom: build/rom/expected.txt build/benches/read.sp build/benches/margin.sp build/benches/margin_short.sp
+rom: build/rom/expected.txt build/benches/read.sp build/benches/read_4ns.sp build/benches/margin.sp \
+  build/benches/margin_short.sp
 
 build/rom/expected.txt: content/serom.hex rom/serom_gen.py
 	$(PYTHON) rom/serom_gen.py content/serom.hex --out build/rom
@@ -33,6 +34,10 @@ build/rom/expected.txt: content/serom.hex rom/serom_gen.py
 build/benches/read.sp: content/serom.hex benches/read_gen.py rom/serom_gen.py
 	@mkdir -p $(@D)
 	$(PYTHON) benches/read_gen.py content/serom.hex --out $@
+
+build/benches/read_4ns.sp: content/serom.hex benches/read_gen.py rom/serom_gen.py
+	@mkdir -p $(@D)
+	$(PYTHON) benches/read_gen.py content/serom.hex --period 4 --out $@
 
 build/benches/margin.sp: content/serom.hex benches/read_gen.py rom/serom_gen.py
 	@mkdir -p $(@D)
@@ -75,6 +80,7 @@ layout_png: layout
 	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/rom_wlcolumn.gds doc/plots/rom_wlcolumn_layout.png
 	$(PYTHON_EXE) doc/plots/layout_png.py --width 160 build/layout/rom_keeper.gds doc/plots/rom_keeper_layout.png
 	$(PYTHON_EXE) doc/plots/layout_png.py --width 160 build/layout/rom_slice.gds doc/plots/rom_slice_layout.png
+	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/rom_control.gds doc/plots/rom_control_layout.png
 
 # compile the self-test for d_cosim
 rtl: build/rtl/serom_bist.vvp
@@ -129,13 +135,21 @@ model_screen: all
 	signoff sim signoff/serom.toml model --corner slow --at temp=125 --out $(MODEL_SCREEN_OUT)
 	$(PYTHON) model/check_screen.py $(MODEL_SCREEN_OUT)/spec/model/slow_temp_125.0/model.json
 
-# address and EN setup from 0.1 to 1.0 ns at slow and 125 C, outside CI
-# The sweep runs setups that fail on purpose, so signoff sim exits 1. Read its table.
-SETUP_SWEEP := 0.1n,0.2n,0.3n,0.4n,0.5n,0.6n,0.7n,0.8n,0.9n,1.0n
-SWEEP_CORES ?= 2
+# address setup, EN setup and CLK low time at slow and both temperature ends, outside CI
+# The sweeps run values that fail on purpose, so signoff sim exits 1. Read their tables.
+SETUP_SWEEP := 0.2n,0.25n,0.3n,0.35n,0.4n,0.5n,0.6n,0.8n
+EN_SETUP_SWEEP := 0.15n,0.2n,0.25n,0.3n,0.4n,0.5n
+LOW_SWEEP := 1.4n,1.5n,1.6n,1.7n,1.8n,2.0n
+SWEEP_CORES ?= 3
 
 setup_sweep: all
-	signoff sim signoff/serom.toml access --corner slow --at temp=125 --at setup=$(SETUP_SWEEP) --samples 0 -j $(SWEEP_CORES) --out build/signoff/setup_sweep
+	signoff sim signoff/serom.toml access --corner slow --at temp=-40,125 --at setup=$(SETUP_SWEEP) --samples 0 -j $(SWEEP_CORES) --out build/signoff/setup_sweep
+
+en_setup_sweep: all
+	signoff sim signoff/serom.toml access --corner slow --at temp=-40,125 --at en_setup=$(EN_SETUP_SWEEP) --samples 0 -j $(SWEEP_CORES) --out build/signoff/en_setup_sweep
+
+low_sweep: all
+	signoff sim signoff/serom.toml access --corner slow --at temp=-40,125 --at low=$(LOW_SWEEP) --samples 0 -j $(SWEEP_CORES) --out build/signoff/low_sweep
 
 # model screen at the tester's condition (1.08 V, 125 C) at slow, sf and fs, outside CI
 MODEL_SCREEN_CORNERS_OUT := build/signoff/model_screen_corners

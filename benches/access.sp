@@ -5,6 +5,7 @@ serom access time, setup and falling-edge order
 .include ../build/xschem/rom_inv.spice
 .include ../build/xschem/rom_inv4.spice
 .include ../build/xschem/rom_nand2.spice
+.include ../build/xschem/rom_nand2x4.spice
 .include ../build/xschem/rom_nor2.spice
 .include ../build/xschem/rom_tglatch.spice
 .include ../build/xschem/rom_mux2.spice
@@ -16,21 +17,27 @@ serom access time, setup and falling-edge order
 .include ../rom/rom_array.spice
 .include ../spice/rom_wlcolumn.spice
 .include ../spice/rom_slice.spice
-.include ../spice/rom_input.spice
-.include ../spice/rom_rowdec.spice
+.include ../spice/rom_control.spice
 .include ../spice/serom_datapath.spice
 .include ../spice/serom_core.spice
 
 .param vdd=1.2
-* datasheet address setup to CLK rise
-.param setup=0.5n
+* datasheet address and EN setup to the CLK rise, and its minimum CLK low time before rise 3
+.param setup=0.6n
+.param en_setup=0.6n
+.param low=1.8n
+.param stretch={max(4n-low, 0.2n)}
+.param hold={low < 3.99n ? vdd : 0}
 
 * supplies
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 
 * clock, 125 MHz, rises (50%) at 4.05 ns + 8 ns k
-VCLK CLK_SRC 0 PULSE(0 {vdd} 4n 100p 100p 3.9n 8n)
+* A source in series holds CLK high after rise 2 until low before rise 3, ramping as
+* the pulse does, so that cycle tests the minimum low time. At low=4n it stays at 0.
+VCLK CLK_PULSE 0 PULSE(0 {vdd} 4n 100p 100p 3.9n 8n)
+VLOW CLK_SRC CLK_PULSE PWL(0 0 24.0n 0 24.1n {hold} {24.0n+stretch} {hold} {24.1n+stretch} 0)
 RCLK CLK_SRC CLK 200
 
 * Address read at rise k: 0, 63, 40, 20, 40, 20, 21, 20, 21, 22, -, 63, -, 20, 63, 0.
@@ -60,12 +67,12 @@ RA3 A3_SRC A3 1k
 RA4 A4_SRC A4 1k
 RA5 A5_SRC A5 1k
 
-* Enable falls exactly at the setup time before rise 10 and rises 0.1 ns after it, so
-* cycle 10 stays idle. It falls again 0.1 ns after rise 11, which still reads, and rises
-* exactly at the setup time before rise 13. DOUT must hold its word through the idle
-* cycles 10 and 12.
-VEN EN_SRC 0 PWL(0 {vdd} {84.00n-setup} {vdd} {84.10n-setup} 0 84.10n 0 84.20n {vdd}
-+ 92.10n {vdd} 92.20n 0 {108.00n-setup} 0 {108.10n-setup} {vdd})
+* Enable falls exactly at the EN setup time before rise 10 and rises 0.1 ns after it,
+* so cycle 10 stays idle. It falls again 0.1 ns after rise 11, which still reads, and
+* rises exactly at the EN setup time before rise 13. DOUT must hold its word through
+* the idle cycles 10 and 12.
+VEN EN_SRC 0 PWL(0 {vdd} {84.00n-en_setup} {vdd} {84.10n-en_setup} 0 84.10n 0 84.20n {vdd}
++ 92.10n {vdd} 92.20n 0 {108.00n-en_setup} 0 {108.10n-en_setup} {vdd})
 REN EN_SRC EN 1k
 
 * margin mode from rise 14
@@ -94,7 +101,7 @@ CD3 DOUT3 0 20f
 
 .control
 save v(CLK) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(VDD)
-+ v(xcore.xpath.lclk) v(xcore.xpath.wlen) v(xcore.xpath.pclk) v(xcore.xpath.xinput.latn)
++ v(xcore.xpath.lclk) v(xcore.xpath.wlen) v(xcore.xpath.pclk) v(xcore.xpath.xcontrol.latn)
 + v(xcore.xpath.wl15) v(xcore.xpath.xslice1.sn) v(xcore.xpath.xslice1.so)
 tran 20p 132.2n
 
@@ -156,7 +163,7 @@ meas tran f_clk WHEN v(CLK)=$&vhalf FALL=1 TD=15.9n
 meas tran f_lclk WHEN v(xcore.xpath.lclk)=$&vhalf FALL=1 TD=15.9n
 meas tran f_wlen WHEN v(xcore.xpath.wlen)=$&vhalf FALL=1 TD=15.9n
 meas tran f_pclk WHEN v(xcore.xpath.pclk)=$&vhalf FALL=1 TD=15.9n
-meas tran f_latch WHEN v(xcore.xpath.xinput.latn)=$&vhalf RISE=1 TD=15.9n
+meas tran f_latch WHEN v(xcore.xpath.xcontrol.latn)=$&vhalf RISE=1 TD=15.9n
 let skew_lclk_ns = (f_lclk - f_clk)*1e9
 let skew_wlen_ns = (f_wlen - f_lclk)*1e9
 let skew_precharge_ns = (f_pclk - f_wlen)*1e9

@@ -4,8 +4,7 @@ serom self-test run on the read path
 
 .include ../spice/rom_wlcolumn.spice
 .include ../spice/rom_slice.spice
-.include ../spice/rom_input.spice
-.include ../spice/rom_rowdec.spice
+.include ../spice/rom_control.spice
 .include ../rom/rom_array.spice
 .include ../spice/serom_datapath.spice
 .include ../spice/serom_core.spice

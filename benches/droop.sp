@@ -5,6 +5,7 @@ serom bitline droop over a long evaluation, with and without keepers
 .include ../build/xschem/rom_inv.spice
 .include ../build/xschem/rom_inv4.spice
 .include ../build/xschem/rom_nand2.spice
+.include ../build/xschem/rom_nand2x4.spice
 .include ../build/xschem/rom_nor2.spice
 .include ../build/xschem/rom_tglatch.spice
 .include ../build/xschem/rom_mux2.spice
@@ -16,8 +17,7 @@ serom bitline droop over a long evaluation, with and without keepers
 .include ../rom/rom_array.spice
 .include ../spice/rom_wlcolumn.spice
 .include ../spice/rom_slice.spice
-.include ../spice/rom_input.spice
-.include ../spice/rom_rowdec.spice
+.include ../spice/rom_control.spice
 .include ../spice/serom_datapath.spice
 .include ../spice/serom_core.spice
 

@@ -32,7 +32,7 @@ LEVEL = {0: "0", 1: "{vdd}"}
 CELLS = sorted(os.path.splitext(os.path.basename(path))[0]
                for path in glob.glob(os.path.join(ROOT, "xschem", "*.sch")))
 BLOCKS = ["rom/rom_array.spice", "spice/rom_wlcolumn.spice", "spice/rom_slice.spice",
-          "spice/rom_input.spice", "spice/rom_rowdec.spice", "spice/serom_datapath.spice",
+          "spice/rom_control.spice", "spice/serom_datapath.spice",
           "spice/serom_core.spice"]
 
 

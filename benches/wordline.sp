@@ -1,8 +1,9 @@
-serom wordline column: wordline rise into the extracted array
+serom wordline column: WLEN driver and wordline rise into the extracted array
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .include ../build/xschem/rom_wldrv.spice
+.include ../build/xschem/rom_nand2x4.spice
 .include ../spice/rom_wlcolumn.spice
 .include ../rom/rom_array.spice
 
@@ -23,7 +24,8 @@ VPB0 PB0_SRC 0 PULSE(0 {vdd} 0.95n 100p 100p 15.9n 100n)
 VPB1 PB1_SRC 0 PULSE(0 {vdd} 16.95n 100p 100p 15.9n 100n)
 VPB2 PB2_SRC 0 PULSE(0 {vdd} 32.95n 100p 100p 15.9n 100n)
 VPB3 PB3_SRC 0 PULSE(0 {vdd} 48.95n 100p 100p 15.9n 100n)
-VWLEN WLEN_SRC 0 PULSE(0 {vdd} 2.15n 100p 100p 1.5n 4n)
+VGN GN 0 PULSE({vdd} 0 2.15n 100p 100p 1.2n 4n)
+VGD GD 0 PULSE({vdd} 0 2.45n 100p 100p 1.2n 4n)
 VPCLK PCLK_SRC 0 PULSE(0 {vdd} 1.95n 100p 100p 1.9n 4n)
 RPA0 PA0_SRC PA0 1k
 RPA1 PA1_SRC PA1 1k
@@ -33,8 +35,13 @@ RPB0 PB0_SRC PB0 1k
 RPB1 PB1_SRC PB1 1k
 RPB2 PB2_SRC PB2 1k
 RPB3 PB3_SRC PB3 1k
-RWLEN WLEN_SRC WLEN 1k
 RPCLK PCLK_SRC PCLK 200
+
+* the control block's WLEN driver, three NANDs of the gated clock GN and its late copy GD
+* GN falls 1.2 ns into each window and GD follows it 0.3 ns later, as in rom_control.
+XWE0 GN GD WLEN VDD VSS rom_nand2x4
+XWE1 GN GD WLEN VDD VSS rom_nand2x4
+XWE2 GN GD WLEN VDD VSS rom_nand2x4
 
 XCOL PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 WLEN
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS rom_wlcolumn

@@ -174,3 +174,33 @@ The signed-off design was read again with the margin screen simulated under thre
      - A slice holding the keepers would keep them in the extraction of the droop bench's second core, so droop_nokeeper_mv would print the figure with keepers.
      - The keepers are a drawn leaf of their own, rom_keeper, 0.82 um wide, sixteen in a row under the array, listed beside rom_array in signoff/serom_array.toml. The slice holds the column tree, the sense inverter and the output latch only.
      - droop bench on the drawn blocks (``bash .ci/run`` on commit 7240acf): droop_nokeeper_mv 69.4 mV with no keeper in the second core's extraction, against droop_mv 4.95 mV with the keepers, at fast. It was 39.9 mV before the slices were drawn, and the rise comes from the slice's bitline pins, which have no shields between them. droop_array 4.69 mV with sixteen drawn keepers (serom_array.toml).
+
+Review of the drawn keeper row, bit slice and wordline column
+-------------------------------------------------------------
+
+The drawn keeper row, bit slice and wordline column were read against their extractions and benches. The rows below are the findings that the control block's work covers. D1, D2, D3 and D5 concern the margin screen on the drawn slices and stand open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 30 26 26
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and figure
+   * - D4 wordline row off its budget
+     - low
+     - The wordline row gated the 10% to 90% rise (0.30 ns limit), while the budget line is WLEN to the wordline at 50%, 0.19 ns at slow, which measured 0.203 ns and was not gated.
+     - The wordline bench drives WLEN through the control block's own driver, three rom_nand2x4 in parallel, from the gated clock and its late copy, and the row of signoff/serom_wordline.toml is WLEN to the wordline at 50%, at most 0.19 ns at every corner and both temperature ends. With two driver NANDs the bench gave 0.199 ns at slow, -40 C, so the control block has three.
+     - wordline bench (``signoff run signoff/serom_wordline.toml``, CLOSING_RUN): delay_ns at most 0.1877 ns (slow, -40 C), 0.1828 ns at slow, 125 C, 0.073 to 0.150 ns at the other corners.
+   * - D6 droop without keeper
+     - low
+     - droop_nokeeper_mv rose from 39.9 to 69.4 mV when the slices were drawn. The datasheet put the slice's bitline-to-bitline coupling at about 0.09 fF, while the extraction gives 0.135 fF between BL1 and BL2 and 0.086 fF between BL0 and BL1, so column 9 sees about 0.22 fF.
+     - The figure is corrected in the datasheet. About 0.087 fF of every neighbouring pair comes from the 1.24 um where the four Metal2 bitlines enter the slice side by side at 0.62 um spacing, which contacts cannot move. The facing level-1 contacts of BL1 and BL2 were moved apart within the slice's outline (single short cuts, vias straight under the bitlines, 0.53 um instead of 0.35 um of facing Metal1), which took BL1 to BL2 from 0.135 to 0.108 fF and column 9 from 0.222 to 0.194 fF. Shields between the slice's bitlines, tried on a copy, cut the coupling to 0.007 to 0.038 fF but added about 0.55 fF to ground on BL1 and BL2, and were not taken, because they slow the margin read. The keeper row has no shields either, and its coupling is not seen by any extraction, because each keeper is extracted alone.
+     - droop bench at fast, 1.32 V, 125 C (``signoff sim signoff/serom.toml droop --corner fast``, working tree before and after the change): droop_nokeeper_mv 68.86 mV before and 65.83 mV after, droop_mv 4.91 and 4.88 mV. The slice configuration ends SIGNOFF PASS after the change.
+   * - D7 layout pictures
+     - low
+     - doc/plots' layout drawer showed no Metal3 or above.
+     - doc/plots/layout_png.py draws Metal1 to Metal5, TopMetal1 and TopMetal2 and every via, each in a colour of its own, and ``make layout_png`` draws the control block too.
+     - the layout pictures in doc/plots and the notes, redrawn by ``make layout_png``

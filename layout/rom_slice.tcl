@@ -33,10 +33,10 @@ proc orect {along layer u1 v1 u2 v2} {
 }
 
 # Devices that share one diffusion, drawn from start along x (gates upright) or along y
-# (gates lying). Parts are {c NAME H GAP} for a contact, {g NAME W L GAP} for a gate and
-# {s} for the bare 0.18 um diffusion between two gates in series, GAP being an optional
-# wider space from the contact cut to the gate. The centre of each part along the strip
-# is kept in at(NAME).
+# (gates lying). Parts are {c NAME H GAP CUT} for a contact, {g NAME W L GAP} for a gate
+# and {s} for the bare 0.18 um diffusion between two gates in series, GAP being an
+# optional wider space from the contact cut to the gate and CUT an optional shorter cut
+# across the strip. The centre of each part along the strip is kept in at(NAME).
 proc strip {along diff cont start centre parts} {
     global at
     set u $start
@@ -44,6 +44,7 @@ proc strip {along diff cont start centre parts} {
     foreach part $parts {
         lassign $part kind name size length wide
         if {$kind eq "c"} {
+            set cut [expr {$wide eq "" ? $size - 0.14 : $wide}]
             set wide $length
             # A contact taller than the gate beside it keeps 0.14 um from the gate, so its
             # wider diffusion stays 0.07 um from the gate's end cap.
@@ -55,8 +56,8 @@ proc strip {along diff cont start centre parts} {
             }
             set half [expr {$size / 2.0}]
             orect $along $diff $u [expr {$centre - $half}] [expr {$u + 0.30}] [expr {$centre + $half}]
-            orect $along $cont [expr {$u + 0.07}] [expr {$centre - $half + 0.07}] [expr {$u + 0.23}] [expr {$centre + $half - 0.07}]
-            orect $along metal1 [expr {$u + 0.07}] [expr {$centre - $half + 0.02}] [expr {$u + 0.23}] [expr {$centre + $half - 0.02}]
+            orect $along $cont [expr {$u + 0.07}] [expr {$centre - $cut / 2.0}] [expr {$u + 0.23}] [expr {$centre + $cut / 2.0}]
+            orect $along metal1 [expr {$u + 0.07}] [expr {$centre - $cut / 2.0 - 0.05}] [expr {$u + 0.23}] [expr {$centre + $cut / 2.0 + 0.05}]
             set at($name) [expr {$u + 0.15}]
             set u [expr {$u + 0.30}]
             set last [list c $size]
@@ -363,9 +364,16 @@ rect poly 1.47 32.40 1.60 33.0
 gate_contact $at(mb1) 32.40
 stack $at(t2_sn) 33.23
 pad1 $at(t2_sn) 33.23 y
-strip x ndiff ndc 0.19 34.33 {{c t1_bl0 0.5} {g ma0 0.5} {c t1_m0 0.5} {g ma1 0.5} {c t1_bl1 0.5}}
-strip x ndiff ndc 1.82 34.33 {{c t1_bl2 0.5} {g ma2 0.5} {c t1_m1 0.5} {g ma3 0.5} {c t1_bl3 0.5}}
-rect metal1 0.69 33.0 0.93 34.56
+
+# draw the level-1 passes
+# The contacts of BL1 and BL2 face each other across the gap between the two strips, so
+# the strips keep only 0.14 um from the sides, and those two contacts are drawn with one
+# short cut to keep their Metal1 short.
+strip x ndiff ndc 0.14 34.33 {{c t1_bl0 0.5} {g ma0 0.5} {c t1_m0 0.5} {g ma1 0.5} {c t1_bl1 0.5 {} 0.16}}
+strip x ndiff ndc 1.82 34.33 {{c t1_bl2 0.5 {} 0.16} {g ma2 0.5} {c t1_m1 0.5} {g ma3 0.5} {c t1_bl3 0.5}}
+
+# join the level-1 passes to the level-2 passes
+rect metal1 0.72 33.0 0.88 34.56
 rect metal1 1.71 33.46 1.87 33.86
 rect metal1 1.71 33.70 2.56 33.86
 rect metal1 2.40 33.70 2.56 34.10
@@ -380,13 +388,18 @@ foreach {gate y} {ma0 34.84 ma2 34.84 ma1 35.18 ma3 35.18} {
 
 # bring the bitlines from the top edge onto the level-1 passes
 set top 35.42
-foreach {net x contact} {0 0.41 t1_bl0 1 1.23 t1_bl1 2 2.05 t1_bl2 3 2.87 t1_bl3} {
-    set via [expr {abs($x - $at($contact)) > 0.05 ? ($x + $at($contact)) / 2.0 : $x}]
-    via1 $via 34.33
-    rect metal1 [expr {min($via, $at($contact)) - 0.13}] 34.155 [expr {max($via, $at($contact)) + 0.13}] 34.505
-    rect metal2 [expr {min($via, $x) - 0.10}] 34.18 [expr {max($via, $x) + 0.10}] 34.48
+foreach x {0.41 1.23 2.05 2.87} {
+    via1 $x 34.33
     vline metal2 $x 34.18 $top 0.20
 }
+
+# join the vias to the contacts
+# The pads of BL1 and BL2 stop at the cut on the sides that face each other and take
+# their Metal1 area from the outer sides, to keep the facing edges short.
+rect metal1 0.21 34.155 0.515 34.505
+rect metal1 1.06 34.185 1.39 34.475
+rect metal1 1.89 34.185 2.22 34.475
+rect metal1 2.765 34.155 3.07 34.505
 
 # name the inner nets as in the schematic
 box values 1.18um 31.0um 1.38um 31.2um

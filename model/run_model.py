@@ -148,14 +148,6 @@ def cell_junction(netlist):
     return sum(areas) / len(areas), sum(perimeters) / len(perimeters)
 
 
-def wire_estimate(text, instance, net, owner):
-    """Value of one cparasitic wire estimate in a hand-written netlist."""
-    match = re.search(rf"^{instance} {net} VSS cparasitic C=(\S+)", text, re.M)
-    if not match:
-        raise model.ModelError(f"{owner} has no wire estimate {instance} on {net}")
-    return model.spice_number(match.group(1))
-
-
 def net_capacitance(caps, net):
     """Every capacitor on one net of an extraction, each counted as to ground."""
     values = [value for pair, value in caps.items() if net in pair]
@@ -174,9 +166,11 @@ def slice_wires(netlist):
     return net_capacitance(caps, "BL0"), net_capacitance(caps, "sn")
 
 
-def select_estimate(text):
-    """Select line wire estimate of rom_rowdec."""
-    return wire_estimate(text, "Xws0", "S0", "rom_rowdec")
+def select_wire_of(netlist, slices=4):
+    """Wiring of one select line, from the drawn control block through every slice."""
+    control = model.array_capacitances(netlist, "rom_control")
+    each_slice = model.array_capacitances(netlist, "rom_slice")
+    return net_capacitance(control, "S0") + slices * net_capacitance(each_slice, "S0")
 
 
 def select_group(mode, wire, junction, sense_wire, select_wire, cells=16):
@@ -411,7 +405,7 @@ def build(runner, vdd, netlist, words):
     caps = model.array_capacitances(netlist)
     junction = cell_junction(netlist)
     stub, sense_wire = slice_wires(netlist)
-    select_wire = select_estimate((ROOT / "spice" / "rom_rowdec.spice").read_text())
+    select_wire = select_wire_of(netlist)
 
     # columns of the read word, and the bitlines that fall with them
     row = READ_WORD >> 2

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Layout picture of rom_array
+# Layout picture of a drawn block
 
 import argparse
 import os
@@ -8,6 +8,7 @@ import sys
 import klayout.lay as lay
 
 # GDS layer, name, colour and KLayout stipple, drawn in this order
+# Each via is solid in a darker shade of the metal above it.
 LAYERS = [
     (31, 0, "NWell", 0xC8B560, 9),
     (14, 0, "pSD", 0xE0A0E0, 9),
@@ -15,8 +16,18 @@ LAYERS = [
     (5, 0, "GatPoly", 0xD02020, 0),
     (8, 0, "Metal1", 0x2050E0, 5),
     (10, 0, "Metal2", 0xA040C0, 3),
+    (30, 0, "Metal3", 0xF07000, 4),
+    (50, 0, "Metal4", 0x10A8B8, 8),
+    (67, 0, "Metal5", 0x8C564B, 11),
+    (126, 0, "TopMetal1", 0xE03070, 13),
+    (134, 0, "TopMetal2", 0x505050, 15),
     (6, 0, "Cont", 0x000000, 0),
-    (19, 0, "Via1", 0x606060, 0),
+    (19, 0, "Via1", 0x602080, 0),
+    (29, 0, "Via2", 0xA04800, 0),
+    (49, 0, "Via3", 0x087080, 0),
+    (66, 0, "Via4", 0x5A3530, 0),
+    (125, 0, "TopVia1", 0x901040, 0),
+    (133, 0, "TopVia2", 0x202020, 0),
 ]
 
 

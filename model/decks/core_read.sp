@@ -2,8 +2,6 @@ serom model reference: worst-case read of the whole core
 
 .include header.spice
 .include cells.spice
-.include root/spice/rom_input.spice
-.include root/spice/rom_rowdec.spice
 .include root/spice/serom_datapath.spice
 .include root/spice/serom_core.spice
 

@@ -1,9 +1,7 @@
-serom model block: clock buffer, input latches, row decoder and wordline
+serom model block: control block, wordline column and wordline
 
 .include header.spice
 .include cells.spice
-.include root/spice/rom_input.spice
-.include root/spice/rom_rowdec.spice
 
 * supplies
 VDD VDD 0 {vdd}
@@ -34,12 +32,11 @@ RB3 LO_SRC BIST_A3 1k
 RB4 LO_SRC BIST_A4 1k
 RB5 LO_SRC BIST_A5 1k
 
-* clocks, latches and decoder, with the drawn array as the wordline load
-Xinput CLK A0 A1 A2 A3 A4 A5 EN BIST_SEL BIST_A0 BIST_A1 BIST_A2 BIST_A3 BIST_A4 BIST_A5
-+ PCLK WLEN LCLK AT0 AT1 AT2 AT3 AT4 AT5 AB0 AB1 AB2 AB3 AB4 AB5 VDD VSS rom_input
-Xrowdec AT0 AT1 AT2 AT3 AT4 AT5 AB0 AB1 AB2 AB3 AB4 AB5 WLEN
-+ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ S0 S0B S1 S1B VDD VSS rom_rowdec
+* control block and wordline column, with the drawn array as the wordline load
+Xcontrol CLK A0 A1 A2 A3 A4 A5 EN BIST_SEL BIST_A0 BIST_A1 BIST_A2 BIST_A3 BIST_A4 BIST_A5
++ PCLK WLEN LCLK PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 S0 S0B S1 S1B VDD VSS rom_control
+Xwlcol PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 WLEN
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS rom_wlcolumn
 Xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + PCLK VDD VSS rom_array

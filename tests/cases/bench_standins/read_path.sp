@@ -39,8 +39,8 @@ Xkeep15 BL15 VDD VSS rom_keeper
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 
 * clocks and latch enable
-Xinput CLK A0 A1 A2 A3 A4 A5 EN BIST_SEL BIST_A0 BIST_A1 BIST_A2 BIST_A3 BIST_A4 BIST_A5
-+ PCLK WLEN LCLK AT0 AT1 AT2 AT3 AT4 AT5 AB0 AB1 AB2 AB3 AB4 AB5 VDD VSS rom_input
+Xcontrol CLK A0 A1 A2 A3 A4 A5 EN BIST_SEL BIST_A0 BIST_A1 BIST_A2 BIST_A3 BIST_A4 BIST_A5
++ PCLK WLEN LCLK PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 S0 S0B S1 S1B VDD VSS rom_control
 
 * inner nets of bit 1, SN and SO inside its slice
 Ewl15 WL15 VSS stim_wl15 0 1
@@ -76,8 +76,8 @@ Gsupply VDD VSS stim_supply 0 1
 
 .ends serom_datapath
 
-.subckt rom_input CLK A0 A1 A2 A3 A4 A5 EN BIST_SEL BIST_A0 BIST_A1 BIST_A2 BIST_A3 BIST_A4 BIST_A5
-+ PCLK WLEN LCLK AT0 AT1 AT2 AT3 AT4 AT5 AB0 AB1 AB2 AB3 AB4 AB5 VDD VSS
+.subckt rom_control CLK A0 A1 A2 A3 A4 A5 EN BIST_SEL BIST_A0 BIST_A1 BIST_A2 BIST_A3 BIST_A4 BIST_A5
++ PCLK WLEN LCLK PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 S0 S0B S1 S1B VDD VSS
 
 * clocks
 Elclk LCLK VSS stim_lclk 0 1
@@ -85,21 +85,21 @@ Ewlen WLEN VSS stim_wlen 0 1
 Epclk PCLK VSS stim_pclk 0 1
 Elatn LATN VSS stim_latn 0 1
 
-* latched address, unused
-Rat0 AT0 VSS 1meg
-Rat1 AT1 VSS 1meg
-Rat2 AT2 VSS 1meg
-Rat3 AT3 VSS 1meg
-Rat4 AT4 VSS 1meg
-Rat5 AT5 VSS 1meg
-Rab0 AB0 VSS 1meg
-Rab1 AB1 VSS 1meg
-Rab2 AB2 VSS 1meg
-Rab3 AB3 VSS 1meg
-Rab4 AB4 VSS 1meg
-Rab5 AB5 VSS 1meg
+* predecode lines and selects, unused
+Rpa0 PA0 VSS 1meg
+Rpa1 PA1 VSS 1meg
+Rpa2 PA2 VSS 1meg
+Rpa3 PA3 VSS 1meg
+Rpb0 PB0 VSS 1meg
+Rpb1 PB1 VSS 1meg
+Rpb2 PB2 VSS 1meg
+Rpb3 PB3 VSS 1meg
+Rs0 S0 VSS 1meg
+Rs0b S0B VSS 1meg
+Rs1 S1 VSS 1meg
+Rs1b S1B VSS 1meg
 
-.ends rom_input
+.ends rom_control
 
 * The keeper is a 1 kohm Thevenin source, so a bitline of serom_core sits halfway
 * between stim_bitline and stim_keeper while a bare serom_datapath bitline follows

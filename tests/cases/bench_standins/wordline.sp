@@ -48,3 +48,11 @@ Rbl14 BL14 VSS 1meg
 Rbl15 BL15 VSS 1meg
 
 .ends rom_array
+
+* The WLEN driver is an ideal NAND of its two inputs behind 1 ohm, so the two drivers
+* in parallel agree and WLEN crosses 50% when GN falls through 50% and when GD rises
+* through it.
+.subckt rom_nand2x4 A B Y VDD VSS
+Bnand DRIVE VSS V = 1.2 - V(A)*V(B)/1.2
+Rnand DRIVE Y 1
+.ends rom_nand2x4

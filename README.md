@@ -6,23 +6,24 @@ serom is a 64-word by 4-bit mask ROM read path on IHP SG13G2 (sg13_lv devices, 1
  CLK, A[5:0], EN ──┐
  BIST_A, BIST_SEL ─┤
                    ▼
-            ┌────────────┐ PCLK, WLEN, LCLK   ┌────────────────┐  ┌──────────────────┐
-            │ rom_input  │───────────────────►│ rom_rowdec     │  │ rom_wlcolumn  [D]│ WL[15:0]
-            │ latches,   │ AT/AB[5:0]         │ predecoders,   ├─►│ 16 wordline      ├─────────┐
-            │ clock gate │───────────────────►│ tree selects   │  │ drivers          │         │
-            └────────────┘                    └───────┬────────┘  └──────────────────┘         ▼
-                                                      │ S0,S1  ┌────────────────────────────────────┐
-                                             PCLK ────┼───────►│ rom_array  16 x 16 cells,       [D]│
-                                                      │        │ precharge PMOS                     │
-                                                      │        ├────────────────────────────────────┤
-                                                      │        │ rom_keeper row, one a bitline   [D]│
-                                                      │        └─────────────────┬──────────────────┘
-                                                      │                          │ BL[15:0]
-                                                      │        ┌─────────────────▼──────────────────┐
-                                                      └───────►│ rom_slice x 4                   [D]│
-                                          TM_MARGIN, LCLK ────►│ column tree, sense inverter, latch ├──► DOUT[3:0]
-                                                               └────────────────────────────────────┘
- [D] drawn in Magic, simulated from its extraction; the other blocks are schematics with estimated wires
+            ┌──────────────────────┐ PA[3:0], PB[3:0], WLEN ┌──────────────────┐
+            │ rom_control       [D]│───────────────────────►│ rom_wlcolumn  [D]│ WL[15:0]
+            │ input latches, clock │                        │ 16 wordline      ├─────────┐
+            │ gate, WLEN, PCLK,    │                        │ drivers          │         │
+            │ LCLK, predecoders,   │                        └──────────────────┘         ▼
+            │ tree selects         │                 ┌────────────────────────────────────┐
+            └──┬──────────┬────────┘  PCLK ─────────►│ rom_array  16 x 16 cells,       [D]│
+               │          │                          │ precharge PMOS                     │
+               │          │                          ├────────────────────────────────────┤
+               │          │                          │ rom_keeper row, one a bitline   [D]│
+               │          │                          └─────────────────┬──────────────────┘
+               │          │                                            │ BL[15:0]
+               │          │ S0, S0B, S1, S1B         ┌─────────────────▼──────────────────┐
+               │          └─────────────────────────►│ rom_slice x 4                   [D]│
+               │ PCLK, LCLK                          │ column tree, sense inverter, latch ├──► DOUT[3:0]
+               └────────────────────────────────────►│                                    │
+                                       TM_MARGIN ───►└────────────────────────────────────┘
+ [D] drawn in Magic, simulated from its extraction
  serom_bist (SystemVerilog): CLK, BIST_START, DOUT ──► BIST_A, BIST_SEL, BIST_SIG, BIST_PASS, BIST_DONE
 ```
 
@@ -130,17 +131,17 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | content/ | default content, a characterisation pattern |
 | rom/ | the content generator and its committed outputs (array netlist, Magic script of the array, expected signature) |
 | xschem/ | leaf cells as xschem schematics |
-| spice/ | blocks above the leaves (rom_slice, rom_wlcolumn, rom_input, rom_rowdec, serom_datapath, serom_core) |
+| spice/ | blocks above the leaves (rom_control, rom_slice, rom_wlcolumn, serom_datapath, serom_core) |
 | rtl/ | serom_bist, the self-test, and serom_macro, a behavioural model of the macro for integrators |
 | model/ | the read-path model: its equations, the bench that runs its block decks, and the margin screen check |
 | flow/ | the OpenROAD flow configuration, constraints and script of serom_bist |
-| benches/ | ngspice testbenches (access, read, margin, margin_short, droop, trip, bist, bist_abort, array, slice, wordline), the writer of the read and margin benches, and the configurations of the crossings, the maximum clock and the margin mismatch run |
-| layout/ | the Magic scripts of the keeper, the bit slice and the wordline column, and the script that measures LU.b and the wide-line spacing on every drawn block |
-| signoff/ | serom.toml, serom_array.toml, serom_slice.toml and serom_wordline.toml, the locked limits (serom_macro.limits.toml waits for the assembled macro), and pending |
+| benches/ | ngspice testbenches (access, read, read_4ns, margin, margin_short, droop, trip, bist, bist_abort, array, slice, wordline, control), the writer of the read and margin benches, and the configurations of the crossings, the maximum clock and the margin mismatch run |
+| layout/ | the Magic scripts of the keeper, the bit slice, the wordline column and the control block, and the script that measures LU.b and the wide-line spacing on every drawn block |
+| signoff/ | serom.toml, serom_array.toml, serom_slice.toml, serom_wordline.toml and serom_control.toml, the locked limits (serom_macro.limits.toml waits for the assembled macro), and pending |
 | tests/ | pytest tests, the logic bench and reset test in tests/logic/, own inputs and bench stand-ins in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design notes, plots and the writer of the results tables |
 
-Besides `make test`, `make logic`, `make flow` and `make model_screen` run the logic bench, the flow and the model's margin screen check alone, `make setup_sweep` sweeps the address and EN setup (recorded in doc/notes/setup_sweep.md), `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (recorded in doc/notes/crossings.md), `make model_screen_corners` checks the screen window at slow, sf and fs, `make margin_mismatch` runs the short margin read under 100 fixed-seed mismatch samples (doc/notes/margin.md), `make max_clock` steps the read bench's period (doc/notes/max_clock.md), `make layout_png` draws the array's layout picture, and `make plots` redraws the datasheet plots after a sign-off run. `python3 doc/results.py --label "..."` rewrites the results tables of this file and the datasheet from the last run.
+Besides `make test`, `make logic`, `make flow` and `make model_screen` run the logic bench, the flow and the model's margin screen check alone, `make setup_sweep`, `make en_setup_sweep` and `make low_sweep` sweep the address setup, the EN setup and the CLK low time (recorded in doc/notes/setup_sweep.md), `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (recorded in doc/notes/crossings.md), `make model_screen_corners` checks the screen window at slow, sf and fs, `make margin_mismatch` runs the short margin read under 100 fixed-seed mismatch samples (doc/notes/margin.md), `make max_clock` steps the read bench's period (doc/notes/max_clock.md), `make layout_png` draws the layout pictures of the drawn blocks, and `make plots` redraws the datasheet plots after a sign-off run. `python3 doc/results.py --label "..."` rewrites the results tables of this file and the datasheet from the last run.
 
 ## Tools and packages
 

@@ -141,7 +141,7 @@ The 8 ns period of 125 MHz lies far beyond every one of these limits. Note that 
 
 A precharged bitline that reads a 0 beside fifteen off cells falls by 4.95 mV in 10 ns of evaluation at fast, 1.32 V, 125 C with its keeper (limit 100 mV), and the drawn array with sixteen drawn keepers alone gives 4.69 mV. Without the keeper it falls by 69.4 mV, which meets the 100 mV of the stretch row. The precharge clock couples the bitline 18.4 mV above VDD at the rise, and droop is measured from the precharged level before the rise.
 
-The droop bench reads the lone 0 of column 9 while columns 8 and 10 fall. A grounded Metal2 shield runs between every two bitlines in the array, so a falling neighbour couples only 0.1 to 0.3 fF into a held bitline there, and its dip on the drawn array is 16.8 mV. In the bit slice the bitlines run from the top edge down to the tree passes with no shield between them, and the slice's extraction couples neighbouring bitlines by about 0.09 fF, so the droop without the keeper rose from 39.9 mV with the slice's schematic to 69.4 mV with its extraction. The keeper holds the bitline against it.
+The droop bench reads the lone 0 of column 9 while columns 8 and 10 fall. A grounded Metal2 shield runs between every two bitlines in the array, so a falling neighbour couples only 0.1 to 0.3 fF into a held bitline there, and its dip on the drawn array is 16.8 mV. In the bit slice the four bitlines enter side by side at 0.62 um spacing with no shield between them. The slice's extraction couples neighbouring bitlines by 0.087 fF along that entry and BL1 to BL2 by 0.108 fF in all, with the level-1 contacts that face each other, so column 9 sees 0.194 fF. The droop without the keeper rose from 39.9 mV with the slice's schematic to DROOP_NOKEEPER mV with its extraction. The keeper holds the bitline against it.
 
 ## Margin read
 

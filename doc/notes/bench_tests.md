@@ -6,7 +6,7 @@ The stand-ins keep the subcircuit names, the ports and the inner nets that the b
 
 | Stand-in file | Replaces | Behaviour |
 |---|---|---|
-| read_path.sp | serom_core, serom_datapath, rom_input, rom_keeper | DOUT[3:0], LCLK, WLEN, PCLK, LATN, WL15, SN1 and SO1 copy global stimulus nodes (stim_*), which the test drives with PWL sources. Each bitline is driven from stim_bitline through 1 kohm, and each keeper is a 1 kohm source from stim_keeper, so a bitline of serom_core sits halfway between the two and a bare serom_datapath bitline follows stim_bitline. The supply draws 1 A per volt of stim_supply. |
+| read_path.sp | serom_core, serom_datapath, rom_control, rom_keeper | DOUT[3:0], LCLK, WLEN, PCLK, LATN, WL15, SN1 and SO1 copy global stimulus nodes (stim_*), which the test drives with PWL sources. Each bitline is driven from stim_bitline through 1 kohm, and each keeper is a 1 kohm source from stim_keeper, so a bitline of serom_core sits halfway between the two and a bare serom_datapath bitline follows stim_bitline. The supply draws 1 A per volt of stim_supply. |
 | sense.sp | rom_sense, rom_latch | SO = offset + VDD/2 (1 - tanh(g (SN - Vt))), with Vt and the offset chosen by TM_MARGIN. The latch is a unity buffer. |
 | array.sp | rom_array, rom_keeper | BL8, BL9 and BL10 follow stim_bl8, stim_bl9 and stim_bl10 through 1 kohm, and every other bitline follows stim_bitline. Each keeper feeds 1 mA per volt of stim_keeper into its bitline, so it shifts that bitline by exactly the stim_keeper level. The wordlines and PCLK are left unconnected inside. |
 | bist_core.sp | serom_core, sg13g2_buf_1 | DOUT follows the address pins through a lookup table that the test writes from the words it plays. The buffer is an ideal tanh stage with 100 ohm output. |

@@ -15,7 +15,8 @@ The worst-case read is word 63 after word 0, as in the access bench. Its four bi
 | Quantity | Equation | Source |
 |---|---|---|
 | bitline capacitance | C_BL(N) = C_0 + N C_j, least squares over N = 1, 8 and 16 | bitline block, C = I_cell dt / dV from 0.9 VDD to the mission trip |
-| wire of a column | C_wire = C_ground + sum of the coupling to each neighbour that holds its level | capacitors of the extracted array, plus the 1 fF stub of serom_datapath |
+| wire of a column | C_wire = C_ground + sum of the coupling to each neighbour that holds its level | capacitors of the extracted array, plus the bitline stub of the extracted slice |
+| wire of a select line | C_select = C_control(S0) + 4 C_slice(S0) | capacitors on S0 in the extracted control block and in one extracted slice |
 | load on the cell | C = C_BL(N) + (C_wire - C_wire,ref) + C_tree | C_tree from the tree block less C_BL(16) |
 | sense node at the trip | t_SN = t_on + C (VDD - V_trip) / I_cell + tau_tree | t_on and I_cell from the bitline block, tau_tree = t_SN - t_BL at the trip in the tree block |
 | access | t_acc = t_WLEN + t_WL + t_SN + t_sense + t_DOUT | decoder block, tree block |
@@ -35,7 +36,7 @@ Q is the upper tail of the standard normal distribution. The access and the trip
 
 | Deck | Circuit | Figures it gives |
 |---|---|---|
-| decoder.sp | rom_input and rom_rowdec with the extracted array, the four column trees, sense inverters and latches as their load, word 63 after word 0 | CLK to WLEN, WLEN to WL15, wordline rise, precharge off and on, latch close |
+| decoder.sp | rom_control and rom_wlcolumn with the extracted array, the four column trees, sense inverters and latches as their load, word 63 after word 0 | CLK to WLEN, WLEN to WL15, wordline rise, precharge off and on, latch close |
 | trip.sp | rom_sense with rom_latch as its load, DC sweep downward in both modes, at the corner and 20 times with the kit's mismatch models and seeds 1 to 20 | trip points and their sigma |
 | bitline.sp | bitlines of 1, 8 and 16 cells built from the kit's devices with the cell geometry and drain junction of the extraction, precharge device, keeper and the wire of column 7 | cell current, discharge times |
 | tree.sp | one select group for each mode: four column trees on select lines from the decoder's inverters, every input a 16-cell bitline with its cell on, sense inverters, latches and 20 fF on DOUT; the selected input of one tree holds a 2 um weak cell, which the screen no longer uses | bitline and sense node at the trip, sense, latch and DOUT delays, slope at the trip, bitline precharge |

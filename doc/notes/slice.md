@@ -79,7 +79,7 @@ These figures come from `signoff run signoff/serom_slice.toml` (SIGNOFF PASS) on
 | DRC, the kit's KLayout deck | no violation (density and antenna rules not run) |
 | LVS, Magic and netgen | 30 devices and 14 ports match |
 | rom_slice.area_um2 | 116.18 um2 (3.28 by 35.42 um) |
-| rom_slice.wiring_fF | 32.92 fF, capacitance only |
+| rom_slice.wiring_fF | 32.92 fF, capacitance only (32.83 fF since the level-1 contacts moved apart, below) |
 | trip_slice (slice.trip_ratio), every corner | 0.516 to 0.602 VDD, limit 0.45 to 0.65 |
 
 | Corner | Mission trip | Margin trip | Gap | Trip bench (schematic), mission and gap |
@@ -156,3 +156,17 @@ The first slice bench swept BL0 through the tree with S0B and S1B high and read 
 ### Cold margin read too slow on the extraction
 
 With the slice simulated from its extraction in the core benches, `signoff run signoff/serom.toml` (working tree on efb8605) missed access_checks_mismatch: samples 5 and 7 of the ten at slow, -40 C read the margin word of the access bench too late for the held DOUT, with 4.106 ns from the CLK rise to DOUT in sample 5 against 3.9 ns of high time. The nominal margin read at slow, -40 C had grown from 2.98 ns on the schematic slice to 3.36 ns. In margin mode SO rises from PU, and the read finishes only once SOB falls and MR ties PU to VDD. SOB carries 2.3 fF of drawn wire to MR's gate and was pulled down by a 0.3 um MBN. The run of sample 5 repeated with the extracted capacitors of one net removed gave 3.13 ns without SOB's wire, 3.04 ns without SO's wire and a worse read without PU's, and with MBN widened in the extracted netlist 3.27 ns at 0.55 um and 3.04 ns at 0.80 um, while the mission access moved by 4 and 9 ps. MBN is now 0.55 um in the schematic and the layout, as wide as MN1 and MN2 in the same diffusion, with its SOB contact widened to match (Act.c). The trip points did not move (margin gap 161.6 mV at slow on the trip bench). A waveform of sample 5 at slow, -40 C after the change, drawn from a rerun of its deck on commit 7240acf, shows SO resting near 0.65 V on PU, which sits at the follower's level, until SOB falls and MR returns PU to VDD. DOUT then rises 3.25 ns after the CLK rise, about 1.1 ns before LCLK falls, and every sample of access_checks_mismatch passes (`bash .ci/run` on commit 7240acf).
+
+### Bitline coupling at the facing level-1 contacts
+
+The bare-bitline droop of the droop bench (droop_nokeeper_mv, fast, 1.32 V, 125 C) rose from 39.9 mV with the slice's schematic to 69.4 mV with its extraction. The extraction couples every pair of neighbouring bitlines by about 0.087 fF along the 1.24 um where the four Metal2 bitlines enter at the top edge, 0.62 um apart, and BL1 and BL2 by another 0.049 fF where their level-1 contacts faced each other 0.35 um apart in Metal1, with Metal2 jogs to the vias 0.515 um apart. The left level-1 strip now sits 0.14 um from the side, like the right one. BL1 and BL2 each get one short contact cut (Magic already wrote only one 0.16 um cut there), the vias sit straight under the bitlines, and the Metal1 pads take their area from the outer sides. The facing Metal1 is then 0.53 um apart and the facing diffusion 0.36 um.
+
+| Pair | Before | After |
+|---|---|---|
+| BL0 to BL1 | 0.086 fF | 0.087 fF |
+| BL1 to BL2 | 0.135 fF | 0.108 fF |
+| BL2 to BL3 | 0.086 fF | 0.087 fF |
+| BL1 (column 9 of the macro) in all | 0.222 fF | 0.194 fF |
+| droop_nokeeper_mv, fast | 68.86 mV | 65.83 mV |
+
+Coupling is read from the slice's extraction (`signoff run signoff/serom_slice.toml --only drc,lvs,pex`), and droop from `signoff sim signoff/serom.toml droop --corner fast`, both on the working tree before and after the change. The rest of the rise comes from the parallel entry, which only a shield between the bitlines would remove. Grounded Metal2 shields halfway between them, drawn on a copy, cut the coupling to 0.007 to 0.038 fF but added about 0.55 fF to ground on BL1 and BL2, which slows the margin read, so they were not drawn. The slice configuration still ends SIGNOFF PASS with the trip points unchanged.

@@ -1,14 +1,14 @@
 # Drawn wordline column (rom_wlcolumn)
 
-rom_wlcolumn holds the sixteen wordline drivers of rom_rowdec. Each driver is a NAND3 of its two predecode lines and WLEN, followed by an inverter that drives the wordline, with the sizes of xschem/rom_wldrv.sch. The column sits left of the array, and each output WLr is a Metal1 port at the column's right edge on the array's WLr pad. layout/rom_wlcolumn.tcl draws it in flat Magic paint, and you build it with
+rom_wlcolumn holds the sixteen wordline drivers. Each driver is a NAND3 of its two predecode lines and WLEN, followed by an inverter that drives the wordline, with the sizes of xschem/rom_wldrv.sch. The column sits left of the array, and each output WLr is a Metal1 port at the column's right edge on the array's WLr pad. layout/rom_wlcolumn.tcl draws it in flat Magic paint, and you build it with
 
     make build/layout/rom_wlcolumn.gds
 
-or with `make layout`. Its schematic, spice/rom_wlcolumn.spice, instantiates rom_wldrv sixteen times, wired as rom_rowdec wired them before (row r = 4 A[5:4] + A[3:2], WLr driven by PA(r mod 4), PB(r div 4) and WLEN). rom_rowdec now instantiates one rom_wlcolumn, and the 5 fF estimates on PA0 to PA3 and PB0 to PB3 are gone, because the column's extraction holds the drawn predecode lines.
+or with `make layout`. Its schematic, spice/rom_wlcolumn.spice, instantiates rom_wldrv sixteen times, with row r = 4 A[5:4] + A[3:2] and WLr driven by PA(r mod 4), PB(r div 4) and WLEN. serom_datapath instantiates the column beside the control block, which makes the predecode lines and WLEN, and the column's extraction holds the drawn predecode lines.
 
 ![rom_wlcolumn layout](../plots/rom_wlcolumn_layout.png)
 
-The picture shows Metal1 and Metal2 but not Metal3, which doc/plots/layout_png.py does not draw, so the horizontal WLB tracks, the PB straps and the WLEN strap are missing from it.
+The picture shows every layer that the column uses, up to the Metal3 WLB tracks, PB straps and WLEN strap.
 
 ## Frame
 
