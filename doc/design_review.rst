@@ -204,3 +204,38 @@ The drawn keeper row, bit slice and wordline column were read against their extr
      - doc/plots' layout drawer showed no Metal3 or above.
      - doc/plots/layout_png.py draws Metal1 to Metal5, TopMetal1 and TopMetal2 and every via, each in a colour of its own, and ``make layout_png`` draws the control block too.
      - the layout pictures in doc/plots and the notes, redrawn by ``make layout_png``
+
+The wordline fired from the clock edge
+--------------------------------------
+
+WLEN now rises at LCLK's own depth, from the gated clock node and a late copy of it, and no longer waits for the predecode lines, and the control block is drawn and simulated from its extraction. The findings below were about the old timing, and each was run again on the new one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 30 26 26
+
+   * - Finding
+     - Severity
+     - What the new timing changes
+     - How it is kept
+     - Test or run, and figure
+   * - R1 falling-edge order
+     - high
+     - WLEN falls once the late copy GD follows the gated clock, four gates after LCLK's driver, and the input latches open three gates and precharge starts four gates after WLEN.
+     - LCLK falls first, WLEN four gates later, then LATN and PCLK three and four gates after WLEN. The enable latch is still clocked from CK, the clock gate's own input.
+     - access bench, every corner and temperature end (``bash .ci/run`` on commit 4d7e696): access_checks 0 in all ten runs. Smallest skews, ⟨R1_SKEWS⟩.
+   * - R4 setup against WLEN
+     - high
+     - WLEN no longer waits for the predecode lines, so an address must be through the transparent input latches, the predecoders and their drivers when CLK rises.
+     - The datasheet's address setup is 0.6 ns, from a new sweep, and the access bench's setup case applies words 40 and 20 and moves A[1:0] exactly 0.6 ns before the rise.
+     - ``make setup_sweep`` (slow, both temperature ends, commit 4d7e696, outside CI): every word read from 0.35 ns, 12 wrong samples at 0.3 ns at -40 C. Below 0.6 ns the setup case is the slowest read (1.436 ns at 0.5 ns, 1.607 ns at 0.35 ns, -40 C), and from 0.6 ns access no longer moves with setup (1.401 ns). ``make low_sweep``: every word read from a 1.6 ns low phase, rise 3 lost at 1.5 ns; the datasheet states 1.8 ns.
+   * - B3 EN and A[1:0] timing
+     - medium
+     - The enable path (NOR, three hold inverters, the latch on CK) is drawn, and its wires slow the EN setup.
+     - The access bench drops EN exactly 0.6 ns before rise 10 and raises it 0.6 ns before rise 13 and 0.1 ns after rises, and holds DOUT through the idle cycles.
+     - access_checks 0 at all ten corner and temperature runs (``bash .ci/run`` on commit 4d7e696) and in all 20 mismatch samples at slow. ``make en_setup_sweep`` (slow, both temperature ends, commit 4d7e696): every word from 0.4 ns of EN setup, 16 wrong samples at 0.3 ns, so the 0.6 ns keeps 0.2 ns of margin.
+   * - B6 address hold under mismatch
+     - high
+     - On the first extraction of the control block, LATN carried 28 fF of wire from one NOR and fell 0.485 ns after CLK, later than the new address reached the latch inputs (0.345 ns), and the nominal read at slow, -40 C took the wrong word (check_errors 24).
+     - LATN and LAT are driven by three rom_nor2 and three rom_inv4 in parallel, so LATN falls 0.200 ns after CLK at slow, -40 C.
+     - access_mismatch and access_checks_mismatch, 10 fixed-seed samples at each temperature end at slow (``signoff sim signoff/serom.toml access --corner slow --at temp=-40,125 --samples 10`` on commit 4d7e696, and the same rows in ``bash .ci/run``): no wrong DOUT sample, access at most 1.486 ns at -40 C and 1.448 ns at 125 C.

@@ -32,13 +32,14 @@ A cycle with EN low at the rising edge leaves the array idle, and DOUT keeps the
 | clock frequency | 125 MHz | tested |
 | access time, CLK rise to DOUT (50%), mission mode | 1.910 ns max | slow, 1.08 V, -40 C |
 | access time under fixed-seed mismatch | 1.997 ns max | slow, 1.08 V, -40 C, worst of 10 samples (1.947 ns at 125 C) |
-| address setup to CLK rise, A[5:2] and A[1:0] | 0.5 ns | tested at every corner and both temperatures, and under mismatch at slow |
-| EN setup to CLK rise | 0.5 ns | tested, in both directions (the sweep below passes from 0.3 ns) |
+| address setup to CLK rise, A[5:2] and A[1:0] | 0.6 ns | tested at every corner and both temperatures, and under mismatch at slow; the sweep reads every word from 0.35 ns, and from 0.6 ns the access no longer depends on it |
+| EN setup to CLK rise | 0.6 ns | tested, in both directions (the sweep below passes from 0.4 ns) |
 | address and EN hold after CLK rise | 0.1 ns | tested at every corner and both temperatures, and under mismatch at slow |
 | DOUT valid | from the access time until 0.2 ns before the next rise, at least | tested |
 | CLK to WLEN | 0.808 ns | slow, 125 C |
 | wordline rise, 10% to 90%, slowest row into the drawn array | 0.091 ns max | slow, 1.08 V, -40 C, extracted column and array (limit 0.30 ns) |
-| clock period, 50% duty | 4.5 ns min (222 MHz) | slow, 1.08 V, -40 C, every word read, `make max_clock` on commit 7240acf; 2 words wrong at 4 ns on the fall check; fast, 125 C reads every word down to 3.5 ns |
+| CLK low time | 1.8 ns min | tested before one rise at every corner and both temperatures, and under mismatch at slow; the sweep reads every word from 1.6 ns at slow |
+| clock period, 50% duty | 4 ns min (250 MHz) | slow, 1.08 V, -40 C, every word read (read_4ns row); `make max_clock` on commit 4d7e696 read every word down to 3.5 ns at slow, -40 C and fast, 125 C, but 3.5 ns at 50% duty gives a low phase below 1.8 ns |
 
 Access time at each corner:
 
@@ -58,9 +59,9 @@ From `bash .ci/run` on commit 7240acf, which ran `signoff run signoff/serom.toml
 
 The wordline rise row is the project's own, because the specification names no row for the wordline column alone. A straight edge reaches 50% at 0.625 of its 10% to 90% rise after it starts, so the 0.19 ns that the access budget allows from WLEN to the wordline at 50% at slow leaves at most 0.19 / 0.625 = 0.30 ns of rise. The drawn column rises in 0.061 (fast) to 0.091 ns (slow) into the drawn array's row 15, which holds all ones, and WLEN to the wordline at 50% is 0.203 ns at slow in the same bench, where WLEN comes from an ideal source through 1 kohm (`signoff run signoff/serom_wordline.toml` in `bash .ci/run` on commit 7240acf).
 
-The access bench reads 15 words per run. It applies one address exactly at the setup time, moves A[1:0] at the setup time, changes every other address 0.1 ns after the rise, drops EN at the setup time before one rise and raises it 0.1 ns after it, and checks that DOUT holds through two idle cycles. It checks DOUT at every falling edge and 0.2 ns before the next rise. No run had a wrong sample, at any corner, temperature end or mismatch sample.
+The access bench reads 15 words per run. It applies one address exactly at the setup time, moves A[1:0] at the setup time, changes every other address 0.1 ns after the rise, drops EN at the setup time before one rise and raises it 0.1 ns after it, checks that DOUT holds through two idle cycles, and holds CLK high after rise 2 so that the low phase before rise 3 lasts exactly the minimum low time. It checks DOUT at every falling edge and 0.2 ns before the next rise. No run had a wrong sample, at any corner, temperature end or mismatch sample.
 
-`make setup_sweep` runs the same bench with the setup time stepped from 0.1 to 1.0 ns at slow, 1.08 V, 125 C (outside CI, on commit d160088). Every setup from 0.3 ns up reads correctly. At 0.2 ns the enable latch still takes an EN that fell, so the idle cycle reads a word, and at 0.1 ns the address cases fail too. The 0.5 ns in the table therefore keeps 0.2 ns of margin at that corner.
+`make setup_sweep`, `make en_setup_sweep` and `make low_sweep` run the same bench with the address setup, the EN setup and the low time before rise 3 stepped, at slow, 1.08 V, both temperature ends (outside CI, on commit 4d7e696). Every address setup from 0.35 ns reads every word, but below 0.6 ns the word applied at the setup time is the slowest read (1.436 ns at 0.5 ns, -40 C), because WLEN fires from the clock edge and the new row's predecode lines are still moving. From 0.6 ns access does not depend on the setup. Every EN setup from 0.4 ns holds DOUT through the idle cycle, and at 0.3 ns the enable latch still takes an EN that fell. Every low time from 1.6 ns reads rise 3's word, and at 1.5 ns precharge and the new address both have about 0.25 ns before the rise at -40 C and the old word is read. The 0.6, 0.6 and 1.8 ns in the table keep 0.25, 0.2 and 0.2 ns of margin at slow (doc/notes/setup_sweep.md).
 
 ## Power
 

@@ -38,9 +38,9 @@ Each stage of the rise-1 read of the access bench (word 63 after word 0, bit 1 o
 | wordline to the sense node at the trip | 0.44 ns | 0.439 ns |
 | sense inverter | 0.146 ns | 0.148 ns |
 | output latch and DOUT into 20 fF | 0.30 ns | 0.305 ns |
-| worst access of the bench | 1.910 ns | 1.422 ns |
+| worst access of the bench | 1.910 ns | 1.401 ns |
 
-Before: `bash .ci/run` on commit 7240acf, with the control gates from their schematics and estimated wires. After: `signoff sim signoff/serom.toml access --corner slow --at temp=-40,125 --samples 0` on the committed design (see the closing figures in the datasheet for the sign-off run), with every block from its extraction.
+Before: `bash .ci/run` on commit 7240acf, with the control gates from their schematics and estimated wires. After: `signoff sim signoff/serom.toml access --corner slow --at temp=-40,125 --samples 10` on commit 4d7e696, with every block from its extraction and the address setup at 0.6 ns. The stages sum to the worst access, because the worst read is this one. At 0.5 ns of setup the setup case at rise 4 was slower, 1.436 ns (doc/notes/setup_sweep.md). The same run's ten fixed-seed mismatch samples gave an access of at most 1.486 ns at -40 C and 1.448 ns at 125 C, with no wrong DOUT sample.
 
 ## Layout
 
@@ -94,4 +94,4 @@ The first extraction read the wrong word at rise 1 and never read the margin wor
 
 ### Minimum CLK low time
 
-The falling edge travels through the clock buffer, the gate, LCLK's driver and the GD delay before WLEN falls, and through three more inverters before PCLK falls and the input latches open. On the extraction that takes about 1.2 ns at slow, so precharge and the new address both need a longer low phase than the schematic did (1.1 ns). The GD and WDB inverters are four-times inverters, because each drives NAND2x4 gates and a long wire. The low time that the datasheet states comes from `make low_sweep` (doc/notes/setup_sweep.md).
+The falling edge travels through the clock buffer, the gate, LCLK's driver and the GD delay before WLEN falls, and through three more inverters before PCLK falls and the input latches open. On the extraction PCLK falls 1.23 ns and LATN rises 1.27 ns after the CLK pin at slow, -40 C, so precharge and the new address both need a longer low phase than the schematic did (1.1 ns). `make low_sweep` on commit 4d7e696 read every word from a 1.6 ns low phase at slow and both temperature ends and lost rise 3's word at 1.5 ns (-40 C), and the datasheet states 1.8 ns (doc/notes/setup_sweep.md). The GD and WDB inverters are four-times inverters, because each drives NAND2x4 gates and a long wire.

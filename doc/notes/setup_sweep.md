@@ -20,7 +20,7 @@ which run, for example,
 
 ## Results
 
-The sweeps ran on the design of commit COMMIT_CONTROL (every block of the read path from its extraction, the control block drawn), at ss, 1.08 V, without mismatch. The low sweep ran with setup and EN setup at 0.5 ns, and the two setup sweeps with the low time at 1.8 ns and the other setup at 0.5 ns.
+The sweeps ran on the design of commit 4d7e696 (every block of the read path from its extraction, the control block drawn), at ss, 1.08 V, without mismatch. The low sweep ran with setup and EN setup at 0.5 ns, and the two setup sweeps with the low time at 1.8 ns and the other setup at 0.5 ns.
 
 ### Minimum CLK low time
 
