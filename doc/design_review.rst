@@ -193,17 +193,17 @@ The drawn keeper row, bit slice and wordline column were read against their extr
      - low
      - The wordline row gated the 10% to 90% rise (0.30 ns limit), while the budget line is WLEN to the wordline at 50%, 0.19 ns at slow, which measured 0.203 ns and was not gated.
      - The wordline bench drives WLEN through the control block's own driver, three rom_nand2x4 in parallel, from the gated clock and its late copy, and the row of signoff/serom_wordline.toml is WLEN to the wordline at 50%, at most 0.19 ns at every corner and both temperature ends. With two driver NANDs the bench gave 0.199 ns at slow, -40 C, so the control block has three.
-     - wordline bench (``signoff run signoff/serom_wordline.toml``, CLOSING_RUN): delay_ns at most 0.1877 ns (slow, -40 C), 0.1828 ns at slow, 125 C, 0.073 to 0.150 ns at the other corners.
+     - wordline bench (``signoff run signoff/serom_wordline.toml`` in ``bash .ci/run`` on commit 834dd31): delay_ns at most 0.1877 ns (slow, -40 C), 0.1828 ns at slow, 125 C, 0.073 to 0.150 ns at the other corners.
    * - D6 droop without keeper
      - low
      - droop_nokeeper_mv rose from 39.9 to 69.4 mV when the slices were drawn. The datasheet put the slice's bitline-to-bitline coupling at about 0.09 fF, while the extraction gives 0.135 fF between BL1 and BL2 and 0.086 fF between BL0 and BL1, so column 9 sees about 0.22 fF.
      - The figure is corrected in the datasheet. About 0.087 fF of every neighbouring pair comes from the 1.24 um where the four Metal2 bitlines enter the slice side by side at 0.62 um spacing, which contacts cannot move. The facing level-1 contacts of BL1 and BL2 were moved apart within the slice's outline (single short cuts, vias straight under the bitlines, 0.53 um instead of 0.35 um of facing Metal1), which took BL1 to BL2 from 0.135 to 0.108 fF and column 9 from 0.222 to 0.194 fF. Shields between the slice's bitlines, tried on a copy, cut the coupling to 0.007 to 0.038 fF but added about 0.55 fF to ground on BL1 and BL2, and were not taken, because they slow the margin read. The keeper row has no shields either, and its coupling is not seen by any extraction, because each keeper is extracted alone.
-     - droop bench at fast, 1.32 V, 125 C (``signoff sim signoff/serom.toml droop --corner fast``, working tree before and after the change): droop_nokeeper_mv 68.86 mV before and 65.83 mV after, droop_mv 4.91 and 4.88 mV. The slice configuration ends SIGNOFF PASS after the change.
+     - droop bench at fast, 1.32 V, 125 C (``signoff sim signoff/serom.toml droop --corner fast``, working tree before and after the change): droop_nokeeper_mv 68.86 mV before and 65.83 mV after, droop_mv 4.91 and 4.88 mV. In ``bash .ci/run`` on commit 834dd31, with the control block from its extraction as well, droop_nokeeper_mv is 66.09 mV and droop_mv 4.88 mV, and the slice configuration ends SIGNOFF PASS.
    * - D7 layout pictures
      - low
      - doc/plots' layout drawer showed no Metal3 or above.
      - doc/plots/layout_png.py draws Metal1 to Metal5, TopMetal1 and TopMetal2 and every via, each in a colour of its own, and ``make layout_png`` draws the control block too.
-     - the layout pictures in doc/plots and the notes, redrawn by ``make layout_png``
+     - the layout pictures in doc/plots and the notes, redrawn by ``make layout_png`` on commit 4d7e696. The control block's picture was looked at after the redraw and shows its Metal1, Metal2 and Metal3 wires, its vias and the two Metal3 supply straps.
 
 The wordline fired from the clock edge
 --------------------------------------
@@ -223,7 +223,7 @@ WLEN now rises at LCLK's own depth, from the gated clock node and a late copy of
      - high
      - WLEN falls once the late copy GD follows the gated clock, four gates after LCLK's driver, and the input latches open three gates and precharge starts four gates after WLEN.
      - LCLK falls first, WLEN four gates later, then LATN and PCLK three and four gates after WLEN. The enable latch is still clocked from CK, the clock gate's own input.
-     - access bench, every corner and temperature end (``bash .ci/run`` on commit 4d7e696): access_checks 0 in all ten runs. Smallest skews, ⟨R1_SKEWS⟩.
+     - access bench, every corner and temperature end (``bash .ci/run`` on commit 834dd31): access_checks 0 in all ten runs. Smallest skews, at fast, -40 C: LCLK to WLEN 0.142 ns, WLEN to precharge 0.195 ns, WLEN to the input latches opening 0.222 ns, against 0.146, 0.155 and 0.116 ns before.
    * - R4 setup against WLEN
      - high
      - WLEN no longer waits for the predecode lines, so an address must be through the transparent input latches, the predecoders and their drivers when CLK rises.
@@ -233,7 +233,7 @@ WLEN now rises at LCLK's own depth, from the gated clock node and a late copy of
      - medium
      - The enable path (NOR, three hold inverters, the latch on CK) is drawn, and its wires slow the EN setup.
      - The access bench drops EN exactly 0.6 ns before rise 10 and raises it 0.6 ns before rise 13 and 0.1 ns after rises, and holds DOUT through the idle cycles.
-     - access_checks 0 at all ten corner and temperature runs (``bash .ci/run`` on commit 4d7e696) and in all 20 mismatch samples at slow. ``make en_setup_sweep`` (slow, both temperature ends, commit 4d7e696): every word from 0.4 ns of EN setup, 16 wrong samples at 0.3 ns, so the 0.6 ns keeps 0.2 ns of margin.
+     - access_checks 0 at all ten corner and temperature runs (``bash .ci/run`` on commit 834dd31) and in all 20 mismatch samples at slow. ``make en_setup_sweep`` (slow, both temperature ends, commit 4d7e696): every word from 0.4 ns of EN setup, 16 wrong samples at 0.3 ns, so the 0.6 ns keeps 0.2 ns of margin.
    * - B6 address hold under mismatch
      - high
      - On the first extraction of the control block, LATN carried 28 fF of wire from one NOR and fell 0.485 ns after CLK, later than the new address reached the latch inputs (0.345 ns), and the nominal read at slow, -40 C took the wrong word (check_errors 24).

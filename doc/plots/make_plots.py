@@ -117,7 +117,7 @@ def failure_rates():
             axes.semilogy(period, rate, style, label=f"{corner}, {mode}")
     axes.axhline(1e-9, color="red", linewidth=0.8, linestyle=":")
     axes.set_ylim(1e-30, 2)
-    axes.set_xlim(1, 5.5)
+    axes.set_xlim(0.5, 5.5)
     axes.set_xlabel("CLK period at 50% duty (ns)")
     axes.set_ylabel("read failures per bit read")
     axes.set_title("Read failure rate against period (model, 125 MHz is 8 ns)", fontsize=10)

@@ -43,40 +43,42 @@ To build everything and pass the tests (pytest, then `signoff run` on each confi
 
 ## Results
 
-The figures below come from `bash .ci/run` on commit 7240acf, which ran `signoff run` on every configuration in signoff/. The cell array, the keeper row, the four bit slices and the wordline driver column are drawn, and every core bench simulates their Magic extractions (capacitance only). The remaining leaf cells (the clock, latch, predecoder and select gates) are simulated from their schematics with estimated wire loads, which is why the sign-off labels each row "on the schematic". The model_agreement row compares the read-path model with the transistors, and every other transistor row comes from the simulated circuit.
+The figures below come from `bash .ci/run` on commit 834dd31, which ran `signoff run` on every configuration in signoff/. Every block of the read path is drawn, the cell array, the keeper row, the four bit slices, the wordline driver column and the control block, and every core bench simulates their Magic extractions (capacitance only). The blocks are not yet assembled into one macro, so the wires between them are not extracted (3 fF is estimated on the PCLK route). The sign-off labels a row "on the schematic" when its bench holds a cell with no drawn layout: the trip rows (the sense inverter and latch from their schematics), the self-test rows (the kit's sg13g2_buf_1 between the d_cosim logic and the core) and the model row (whose blocks use the leaf schematics). The model_agreement row compares the read-path model with the transistors, and every other transistor row comes from the simulated circuit.
 
 <!-- results rows: written by doc/results.py from build/signoff/serom/spec -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock rise to DOUT, mission mode, worst word and bit, on the extracted array, from transistors | at most 3 | 1.9102 | ns | slow temp=-40 | 0.76561 | 1.9102 | met on the schematic |
-| words of the content read wrong at 125 MHz in mission mode, typical corner alone, from transistors | at most 0 | 0 | words | tt | 0 | 0 | met on the schematic |
-| words of the content read wrong at 125 MHz in mission mode, every corner, from transistors | at most 0 | 0 | words | tt | 0 | 0 | met on the schematic |
-| droop of a precharged bitline after 10 ns of evaluation with the keeper, from transistors | at most 100 | 4.947 | mV | fast | 4.947 | 4.947 | met on the schematic |
+| clock rise to DOUT, mission mode, worst word and bit, on the extracted array, from transistors | at most 3 | 1.4009 | ns | slow temp=-40 | 0.56337 | 1.4009 | met |
+| words of the content read wrong at 125 MHz in mission mode, typical corner alone, from transistors | at most 0 | 0 | words | tt | 0 | 0 | met |
+| words of the content read wrong at 125 MHz in mission mode, every corner, from transistors | at most 0 | 0 | words | tt | 0 | 0 | met |
+| droop of a precharged bitline after 10 ns of evaluation with the keeper, from transistors | at most 100 | 4.879 | mV | fast | 4.879 | 4.879 | met |
 | sense inverter trip point in mission mode as a fraction of VDD, from the schematic | at least 0.45, at most 0.65 | 0.60201 | VDD | sf | 0.51581 | 0.60201 | met on the schematic |
 | mission trip point minus margin trip point at the same corner, from the schematic | at least 60 | 161.58 | mV | slow | 161.58 | 333.87 | met on the schematic |
 | sigma of the mission trip point, untrimmed, fixed-seed mismatch on the schematic | at most 10 | 5.6389 | mV | tt, sigma of 50 samples | 5.6389 | 5.6389 | met on the schematic |
-| supply power reading the content pattern at 125 MHz, from transistors | at most 0.3 | 0.12689 | mW | tt | 0.12689 | 0.12689 | met on the schematic |
+| supply power reading the content pattern at 125 MHz, from transistors | at most 0.3 | 0.18249 | mW | tt | 0.18249 | 0.18249 | met |
 | the self-test MISR signature equals the generator's expected value, from transistors with the logic | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
-| model access time against the transistors' at the same corner | at most 10 | 0.84827 | % | fast | 0.016296 | 0.84827 | met on the schematic |
+| model access time against the transistors' at the same corner | at most 10 | 1.5217 | % | fast | 0.071616 | 1.5217 | met on the schematic |
 | failed checks of the self-checking logic bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | outputs still unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | worst setup slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 | 0.1086 | ns | tt | 0.1086 | 0.1086 | met |
 | worst hold slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 | 0.1887 | ns | tt | 0.1887 | 0.1887 | met |
 | violations left after detailed routing of the logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| clock rise to DOUT on the extracted array at slow | at most 2 | 1.9102 | ns | slow temp=-40 | 1.882 | 1.9102 | met on the schematic (stretch) |
-| the same droop with the keeper removed | at most 100 | 69.366 | mV | fast | 69.366 | 69.366 | met on the schematic (stretch) |
-| wrong DOUT samples in the access bench (setup case, address changed 0.1 ns after the rise, margin reads) | at most 0 | 0 | samples | tt temp=-40 | 0 | 0 | met on the schematic |
-| words read wrong in the held DOUT of a margin read with a 1.9 ns CLK high time, each word after a 1 and a 0 on every bit, at 1.08 V and 125 C | at most 0 | 0 | words | tt temp=125 vdd=1.08 | 0 | 0 | met on the schematic |
-| words read wrong in the held DOUT of a short margin read of word 63 after a 0 and after an F, 1.9 ns CLK high time, at 1.08 V and 125 C | at most 0 | 0 | words | tt temp=125 vdd=1.08 | 0 | 0 | met on the schematic |
-| clock rise to DOUT under fixed-seed mismatch, every sample, at slow | at most 3 | 1.9969 | ns | slow temp=-40 sample 9 | 1.8708 | 1.9969 | met on the schematic |
-| wrong DOUT samples in the access bench under fixed-seed mismatch, every sample, at slow | at most 0 | 0 | samples | slow temp=-40 sample 1 | 0 | 0 | met on the schematic |
+| clock rise to DOUT on the extracted array at slow | at most 2 | 1.4009 | ns | slow temp=-40 | 1.3833 | 1.4009 | met (stretch) |
+| the same droop with the keeper removed | at most 100 | 66.091 | mV | fast | 66.091 | 66.091 | met (stretch) |
+| wrong DOUT samples in the access bench (setup case, address changed 0.1 ns after the rise, margin reads) | at most 0 | 0 | samples | tt temp=-40 | 0 | 0 | met |
+| words read wrong in the held DOUT of a margin read with a 1.9 ns CLK high time, each word after a 1 and a 0 on every bit, at 1.08 V and 125 C | at most 0 | 0 | words | tt temp=125 vdd=1.08 | 0 | 0 | met |
+| words read wrong in the held DOUT of a short margin read of word 63 after a 0 and after an F, 1.9 ns CLK high time, at 1.08 V and 125 C | at most 0 | 0 | words | tt temp=125 vdd=1.08 | 0 | 0 | met |
+| clock rise to DOUT under fixed-seed mismatch, every sample, at slow | at most 3 | 1.4859 | ns | slow temp=-40 sample 1 | 1.3743 | 1.4859 | met |
+| wrong DOUT samples in the access bench under fixed-seed mismatch, every sample, at slow | at most 0 | 0 | samples | slow temp=-40 sample 1 | 0 | 0 | met |
 | mission trip minus margin trip under fixed-seed mismatch, every sample, from the schematic | at least 60 | 145.79 | mV | slow sample 26 | 145.79 | 198.45 | met on the schematic |
 | wrong DOUT samples after a self-test run is aborted while CLK is high, and in the self-test reads before it, from transistors with the logic | at most 0 | 0 | samples | tt | 0 | 0 | met on the schematic |
 | self-test outputs (BIST_SEL, BIST_A, BIST_DONE, BIST_PASS) not low after the abort, from transistors with the logic | at most 0 | 0 | samples | tt | 0 | 0 | met on the schematic |
 | wrong DOUT samples of the aborted self-test case under fixed-seed mismatch, every sample, at slow | at most 0 | 0 | samples | slow temp=-40 sample 1 | 0 | 0 | met on the schematic |
 | self-test outputs not low after the abort under fixed-seed mismatch, every sample, at slow | at most 0 | 0 | samples | slow temp=-40 sample 1 | 0 | 0 | met on the schematic |
+| words read wrong in the held DOUT of the read bench at a 4 ns period, 50% duty | at most 0 | 0 | words | slow temp=-40 | 0 | 0 | met |
+| CLK rise to WLEN rise at 50% in the access bench, on the drawn control block | at most 0.35 | 0.34229 | ns | slow temp=-40 | 0.33916 | 0.34229 | met |
 
-From `bash .ci/run` on commit 7240acf, which ran `signoff run signoff/serom.toml`, with the array, keeper row, bit slices and wordline column from their extractions and the other leaf cells from their schematics.
+From `bash .ci/run` on commit 834dd31, which ran `signoff run signoff/serom.toml` with every block of the read path from its extraction.
 <!-- end results rows -->
 
 Access at each corner and temperature end, mission mode:
@@ -84,41 +86,42 @@ Access at each corner and temperature end, mission mode:
 <!-- results access: written by doc/results.py from build/signoff/serom/spec/values.csv -->
 | Corner | -40 C | 125 C |
 |---|---|---|
-| tt | 1.147 ns | 1.201 ns |
-| slow | 1.910 ns | 1.882 ns |
-| fast | 0.766 ns | 0.843 ns |
-| sf | 1.534 ns | 1.504 ns |
-| fs | 1.471 ns | 1.463 ns |
+| tt | 0.844 ns | 0.884 ns |
+| slow | 1.401 ns | 1.383 ns |
+| fast | 0.563 ns | 0.620 ns |
+| sf | 1.129 ns | 1.108 ns |
+| fs | 1.082 ns | 1.077 ns |
 
-From `bash .ci/run` on commit 7240acf, which ran `signoff run signoff/serom.toml`, with the array, keeper row, bit slices and wordline column from their extractions and the other leaf cells from their schematics.
+From `bash .ci/run` on commit 834dd31, which ran `signoff run signoff/serom.toml` with every block of the read path from its extraction.
 <!-- end results access -->
 
-Four blocks are drawn, each by a short Magic script of the project's own, and each configuration of kind analog ended SIGNOFF PASS in the same CI run, DRC clean in the kit's KLayout deck and matched in LVS.
+Five blocks are drawn, each by a short Magic script of the project's own, and each configuration of kind analog ended SIGNOFF PASS in the same CI run, DRC clean in the kit's KLayout deck and matched in LVS.
 
 | Block | Configuration | Size | Devices | Row on the block alone |
 |---|---|---|---|---|
 | rom_array, 16 by 16 cells and precharge | serom_array.toml | 15.03 by 12.77 um, 191.93 um2 | 159 | droop_array 4.69 mV at fast (limit 100 mV), with the drawn keepers |
 | rom_keeper, one a bitline, sixteen abutting under the array | serom_array.toml | 0.82 by 4.42 um | 1 | (droop_array) |
 | rom_slice, column tree, sense inverter and output latch of one bit | serom_slice.toml | 3.28 by 35.42 um, 116.18 um2 | 30 | trip_slice 0.516 to 0.602 VDD (limit 0.45 to 0.65) |
-| rom_wlcolumn, sixteen wordline drivers | serom_wordline.toml | 22.89 by 11.81 um, 270.33 um2 | 128 | wordline_rise 0.091 ns at slow (limit 0.30 ns, the project's own) |
+| rom_wlcolumn, sixteen wordline drivers | serom_wordline.toml | 22.89 by 11.81 um, 270.33 um2 | 128 | wordline_delay, WLEN from the control block's driver to the wordline at 50%, 0.188 ns at slow, -40 C (limit 0.19 ns, the project's own) |
+| rom_control, clock buffer and gate, input latches, WLEN, PCLK and LCLK drivers, predecoders, tree selects | serom_control.toml | 23.93 by 30.16 um, 721.73 um2 | 260 | clk_wlen 0.341 ns at slow, -40 C (limit 0.35 ns, the project's own) |
 
-The keeper row and four slices abut under the array, so every bitline meets its keeper and its slice pin at its column's x (0.82 um pitch), and each wordline driver's output meets its wordline at the array's left edge on the 0.57 um row pitch. The keepers stay a block of their own, so the droop bench's second core has no keeper in its extraction: droop_no_keeper is 69.4 mV against 4.95 mV with the keepers. It was 39.9 mV before the slices were drawn, because the slice's bitline pins have no shields between them and couple a falling neighbour into the held bitline. The project's own rule script (`make rules`, in the same CI run) finds no LU.b or wide-line spacing violation on any drawn block. A grounded Metal2 shield runs between every two bitlines in the array. The control block and the assembled macro are not drawn yet.
+The keeper row and four slices abut under the array, so every bitline meets its keeper and its slice pin at its column's x (0.82 um pitch), and each wordline driver's output meets its wordline at the array's left edge on the 0.57 um row pitch. The keepers stay a block of their own, so the droop bench's second core has no keeper in its extraction: droop_no_keeper is 66.1 mV against 4.88 mV with the keepers. It was 39.9 mV before the slices were drawn, because the slice's bitline pins have no shields between them and couple a falling neighbour into the held bitline. Moving the slice's facing level-1 contacts apart took it from 69.4 mV to 66.1 mV. The project's own rule script (`make rules`, in the same CI run) finds no LU.b or wide-line spacing violation on any drawn block. A grounded Metal2 shield runs between every two bitlines in the array. The control block sits under the wordline column and left of the slices, with its pins at the x and y of theirs, but the blocks are not yet assembled into one macro.
 
-![rom_array layout](doc/plots/rom_array_layout.png) ![rom_wlcolumn layout](doc/plots/rom_wlcolumn_layout.png)
+![rom_array layout](doc/plots/rom_array_layout.png) ![rom_wlcolumn layout](doc/plots/rom_wlcolumn_layout.png) ![rom_control layout](doc/plots/rom_control_layout.png)
 
-The read-path model (model/) builds the access time from block simulations at each corner and agrees with the transistors within 0.02% (tt) to 0.85% (fast) in the model_agreement row of the same run. Its tree block takes the drawn slice's wiring on the bitline and the sense node from the slice's extraction. Its figures are labelled as the model's in the datasheet, which also gives its trip sigma, noise estimate and failure rate against the clock, and the margin screen that it sets with the threshold mismatch of the cell and its passes. The other rows above come from transistors, except the logic and flow rows. The logic rows come from the Icarus bench around the behavioural macro model (rtl/serom_macro.sv) and the reset test, and the flow rows from serom_bist through the stock OpenROAD flow (flow/run_flow.py).
+The read-path model (model/) builds the access time from block simulations at each corner and agrees with the transistors within 0.07% (slow) to 1.52% (fast) in the model_agreement row of the same run. Its tree block takes the drawn slice's wiring on the bitline and the sense node from the slice's extraction. Its figures are labelled as the model's in the datasheet, which also gives its trip sigma, noise estimate and failure rate against the clock, and the margin screen that it sets with the threshold mismatch of the cell and its passes. The other rows above come from transistors, except the logic and flow rows. The logic rows come from the Icarus bench around the behavioural macro model (rtl/serom_macro.sv) and the reset test, and the flow rows from serom_bist through the stock OpenROAD flow (flow/run_flow.py).
 
-The fault stage of each configuration plants these faults in a copy of the project, and each must be caught. `bash .ci/run` on commit 7240acf caught all five:
+The fault stage of each configuration plants these faults in a copy of the project, and each must be caught. `bash .ci/run` on commit 834dd31 caught four of the five. margin_follower_length is a listed miss in signoff/pending, so serom.toml ends SIGNOFF OPEN: with the wordline fired from the clock edge the margin read is about 0.45 ns faster, and the 2 um follower's screen window, 1.704 to 2.433 ns at slow, 125 C, holds the 1.9 ns high time.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | margin_reset_gate | the gate of rom_sense's margin reset device on VSS | trip_margin row |
-| margin_follower_length | the margin follower drawn with a 2 um channel instead of 10 um, in rom_sense and in the slice layout | the model at slow, 125 C puts the 1.9 ns margin read high time outside its screen window (`make model_screen`) |
+| margin_follower_length | the margin follower drawn with a 2 um channel instead of 10 um, in rom_sense and in the slice layout | not caught since the wordline fires from the clock edge (a listed miss); aimed at the model at slow, 125 C putting the 1.9 ns margin read high time outside its screen window (`make model_screen`) |
 | misr_low_bits | DOUT added into MISR bits 3 to 0 instead of 0, 4, 8 and 12 | logic_bench row (a dead 5, A, 5, A row cancels) |
 | contact_gate_space | contacts 0.11 um from the gate in the layout writer | DRC of signoff/serom_array.toml |
 | weak_cell_margin | the cell of word 63, bit 1 drawn with a 2.00 um channel | margin_short row |
 
-signoff/pending holds two rows. access_macro of the locked serom_macro.limits.toml waits for the assembled macro. margin_high_time is the project's own: the 1.9 ns high time of the margin read misses its aim of one healthy failure in 10^9 reads in a fit to a fixed-seed mismatch run on the drawn slices (doc/notes/margin.md). Every other row of the specification is built and met.
+signoff/pending holds six rows. access_macro of the locked serom_macro.limits.toml waits for the assembled macro. The other five are the project's own. margin_high_time: the 1.9 ns high time of the margin read is not yet shown to meet its aim of one healthy failure in 10^9 reads, and with the new wordline timing it is no longer centred in the model's screen window. serom:faults:margin_follower_length: the listed miss above, which waits for the same high time. review_D1, review_D3 and review_D5: findings of the review of the drawn slices on the margin read (the model's sense block, a transient row on the slice's own configuration, and the margin read's history effect in the datasheet). Every other row of the specification is built and met.
 
 ## Sign-off
 

@@ -80,7 +80,7 @@ signoff/serom_control.toml (kind analog, the five corners of the read path) list
 | sf | 0.274 ns | 0.269 ns |
 | fs | 0.279 ns | 0.277 ns |
 
-From `signoff run signoff/serom_control.toml` on the committed design, which ended SIGNOFF PASS. layout/rules.py measures LU.b and the wide-line spacing on the block with the other drawn blocks (`make rules`).
+From `signoff run signoff/serom_control.toml` in `bash .ci/run` on commit 834dd31, which ended SIGNOFF PASS with the block's DRC and LVS (260 devices and 32 ports) and 264 fF of extracted wiring. layout/rules.py measures LU.b and the wide-line spacing on the block with the other drawn blocks (`make rules`).
 
 ## Failures met and their fixes
 

@@ -124,6 +124,8 @@ The fault margin_follower_length draws rom_sense's margin follower MD with a 2 u
 
 On the shielded array the CI run on commit aae7548 found the window at 2.072 to 3.233 ns under this fault. The model's trip block gave a margin trip of 430 mV with the 2 um follower against 413 mV healthy at slow, 125 C, so the gap stays at 172 mV.
 
+With the wordline fired from the clock edge the fault is no longer caught. In `bash .ci/run` on commit 834dd31 the model at slow, 125 C put the window at 1.704 to 2.433 ns under this fault, which holds 1.9 ns, and its healthy limit of 1.704 ns lies 0.2 ns below 1.9 ns (the window is 1.398 to 2.050 ns with the 10 um follower). The fault is not a weak design but a check that the screen sees a slow margin path, and 1.9 ns is now too long a high time for that. It stays in the fault list as a listed miss in signoff/pending until the high time is set again for the new timing.
+
 ## Waveforms looked at
 
 Beside the printed figures, one waveform of each new deck was drawn at slow (the worst corner of the access time) from the run folders of `signoff sim signoff/serom.toml model --corner slow` on commit 6bd899d. In the decoder block CLK, LCLK, PCLK, WLEN and WL15 rise in that order, and WL15 reaches 1.05 V quickly and VDD only slowly. In the bitline block the three bitlines fall in the order of their cell counts after an overshoot of about 30 mV from PCLK. In the tree block the selected bitline falls to about 0.12 V, holds there while the tree's middle node and the sense node share their charge into it, and then falls on. The sense node trails it by about 0.3 ns, S0 dips by about 0.1 V as the bitlines fall, and the weak cell's sense node takes several nanoseconds. In the core read all four DOUT bits rise about 1.9 ns after CLK. The trip sweep shows the margin output snapping down at 0.41 V and the mission output at 0.57 V.

@@ -46,3 +46,7 @@ The fault stage of the same run took 642 s, because the faults run side by side 
 | f220021 | 20 min 56 s (make test 1250 s: spec check 1010 s, faults 188 s) | shielded array, with the model bench at every corner, the abort case at every corner and under mismatch, the logic bench and the flow; the fault stage now runs the model at slow, 125 C twice for margin_follower_length; values.csv equal to that of the sign-off run on d160088 |
 | 7240acf | 34 min 1 s (make test 2041 s: spec check of serom.toml 1450 s, faults 470 s) | drawn keeper row, bit slices and wordline column simulated from their extractions. Other simulations ran on the same machine during this run (a stopped earlier CI process for its first five minutes, then single-sample access runs and model runs), so this wall time is high |
 | aaabe13 | 23 min 48 s (make test 1428 s: spec check of serom.toml 1009 s, faults 328 s; serom_array, serom_slice and serom_wordline under a minute together) | the same design as 7240acf on a machine with nothing else running, and values.csv equal to that run's. The model bench searches the weak cell's threshold shift at both temperature ends (about 210 s a corner at slow, 125 C), and the fault margin_follower_length rebuilds the layout and runs the model at slow, 125 C twice |
+| 4d7e696 | stopped after serom.toml (make test failed at its goals and faults, so the other configurations did not run): spec check of serom.toml 1231 s, faults 411 s, 28 min in all | every block from its extraction, the control block too, and the read bench at 4 ns added at slow, -40 C |
+| 834dd31 | 42 min 50 s (make test 2562 s: serom.toml spec check 1764 s and faults 499 s; serom_array about 20 s, serom_control about 104 s, of which its ten control runs 92 s, serom_slice about 18 s, serom_wordline about 149 s, of which its ten wordline runs 133 s) | the same design as 4d7e696, with values.csv equal to that run's apart from the new stage_wlen row. The CPU time of the same runs was 40 to 55% higher than in the run on 4d7e696 (access 4454 s against 2832 s, margin 2828 s against 1809 s, bist 1695 s against 1319 s), with nothing else started on the machine, so the two runs show how far the machine's speed moves. The aim of 30 minutes is missed in this run |
+
+Since the control block is drawn, every core bench simulates its extraction, 260 devices and 264 fF of wiring more than the schematic gates, and the spec check of serom.toml grew from 1009 s (aaabe13) to 1231 s (4d7e696) and 1764 s (834dd31). Its shares in the run on 4d7e696, as CPU time read from the run folders: access 2832 s (30 runs), margin 1809 s (5 runs), bist 1319 s, bist_abort 986 s, read 680 s, read_4ns 113 s, margin_short 88 s, droop 25 s, with the model and trip runs beside them. The longest single runs are the margin reads, 344 to 382 s each, and in the run on 834dd31 the scheduler started the read at 4 ns last, so that spec check ended with one core busy for about two minutes. The fault stage reruns the model at slow, 125 C twice for margin_follower_length and the short margin deck at every corner for weak_cell_margin. Nothing was cut to fit the aim.

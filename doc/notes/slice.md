@@ -169,4 +169,4 @@ The bare-bitline droop of the droop bench (droop_nokeeper_mv, fast, 1.32 V, 125 
 | BL1 (column 9 of the macro) in all | 0.222 fF | 0.194 fF |
 | droop_nokeeper_mv, fast | 68.86 mV | 65.83 mV |
 
-Coupling is read from the slice's extraction (`signoff run signoff/serom_slice.toml --only drc,lvs,pex`), and droop from `signoff sim signoff/serom.toml droop --corner fast`, both on the working tree before and after the change. The rest of the rise comes from the parallel entry, which only a shield between the bitlines would remove. Grounded Metal2 shields halfway between them, drawn on a copy, cut the coupling to 0.007 to 0.038 fF but added about 0.55 fF to ground on BL1 and BL2, which slows the margin read, so they were not drawn. The slice configuration still ends SIGNOFF PASS with the trip points unchanged.
+Coupling is read from the slice's extraction (`signoff run signoff/serom_slice.toml --only drc,lvs,pex`), and droop from `signoff sim signoff/serom.toml droop --corner fast`, both on the working tree before and after the change. The rest of the rise comes from the parallel entry, which only a shield between the bitlines would remove. Grounded Metal2 shields halfway between them, drawn on a copy, cut the coupling to 0.007 to 0.038 fF but added about 0.55 fF to ground on BL1 and BL2, which slows the margin read, so they were not drawn. The slice configuration still ends SIGNOFF PASS with the trip points unchanged. In `bash .ci/run` on commit 834dd31, where the control block is simulated from its extraction too, droop_nokeeper_mv is 66.09 mV and droop_mv 4.88 mV at fast.
