@@ -142,14 +142,17 @@ EN_SETUP_SWEEP := 0.15n,0.2n,0.25n,0.3n,0.4n,0.5n
 LOW_SWEEP := 1.4n,1.5n,1.6n,1.7n,1.8n,2.0n
 SWEEP_CORES ?= 3
 
+# $(call sweep,PARAMETER,VALUES): the access bench with one of its parameters stepped
+sweep = signoff sim signoff/serom.toml access --corner slow --at temp=-40,125 --at $(1)=$(2) --samples 0 -j $(SWEEP_CORES) --out build/signoff/$@
+
 setup_sweep: all
-	signoff sim signoff/serom.toml access --corner slow --at temp=-40,125 --at setup=$(SETUP_SWEEP) --samples 0 -j $(SWEEP_CORES) --out build/signoff/setup_sweep
+	$(call sweep,setup,$(SETUP_SWEEP))
 
 en_setup_sweep: all
-	signoff sim signoff/serom.toml access --corner slow --at temp=-40,125 --at en_setup=$(EN_SETUP_SWEEP) --samples 0 -j $(SWEEP_CORES) --out build/signoff/en_setup_sweep
+	$(call sweep,en_setup,$(EN_SETUP_SWEEP))
 
 low_sweep: all
-	signoff sim signoff/serom.toml access --corner slow --at temp=-40,125 --at low=$(LOW_SWEEP) --samples 0 -j $(SWEEP_CORES) --out build/signoff/low_sweep
+	$(call sweep,low,$(LOW_SWEEP))
 
 # model screen at the tester's condition (1.08 V, 125 C) at slow, sf and fs, outside CI
 MODEL_SCREEN_CORNERS_OUT := build/signoff/model_screen_corners

@@ -49,7 +49,7 @@ Rbl15 BL15 VSS 1meg
 
 .ends rom_array
 
-* The WLEN driver is an ideal NAND of its two inputs behind 1 ohm, so the two drivers
+* The WLEN driver is an ideal NAND of its two inputs behind 1 ohm, so the three drivers
 * in parallel agree and WLEN crosses 50% when GN falls through 50% and when GD rises
 * through it.
 .subckt rom_nand2x4 A B Y VDD VSS
