@@ -95,3 +95,22 @@ The first extraction read the wrong word at rise 1 and never read the margin wor
 ### Minimum CLK low time
 
 The falling edge travels through the clock buffer, the gate, LCLK's driver and the GD delay before WLEN falls, and through three more inverters before PCLK falls and the input latches open. On the extraction PCLK falls 1.23 ns and LATN rises 1.27 ns after the CLK pin at slow, -40 C, so precharge and the new address both need a longer low phase than the schematic did (1.1 ns). `make low_sweep` on commit 4d7e696 read every word from a 1.6 ns low phase at slow and both temperature ends and lost rise 3's word at 1.5 ns (-40 C), and the datasheet states 1.8 ns (doc/notes/setup_sweep.md). The GD and WDB inverters are four-times inverters, because each drives NAND2x4 gates and a long wire.
+
+### Goals named by a bench figure
+
+The first `bash .ci/run` with the new timing (commit 4d7e696) failed at the goals stage of signoff/serom.toml. The two [[goal]] rows named the bench figures access.stage_wlen_ns and access.access_ns, and a goal can only bound a figure of the run, which for a configuration of kind models are the rows' worst values (spec.ROW). The fix adds a row of the project's own, stage_wlen (access.stage_wlen_ns at most 0.35 ns at slow, both temperature ends), and bounds spec.stage_wlen at 0.35 ns and spec.access at 1.5 ns. The same CI run on commit 834dd31 passed both goals: 0.342 ns and 1.401 ns.
+
+## Waveforms looked at
+
+Beside the printed figures, one waveform of every bench that the control block changed was drawn from a copy of its run folder in `bash .ci/run` on commit c80e5df, with a `write` after the transient added and nothing else changed, at the bench's worst corner:
+
+- control.sp at slow, -40 C: LCLK, WLEN and PCLK rise together about 0.3 ns after CLK, and at the fall LCLK, WLEN and PCLK drop in that order, about 0.4 and 0.5 ns apart, with clean edges and bumps below 0.05 V.
+- wordline.sp at slow, -40 C: WLEN pulses once a window, WL14 and WL15 rise in their own windows only, and the idle WL0 moves by less than 3 mV.
+- access.sp at slow, -40 C: WL15 rises only at rise 1. LATN falls in two steps after each rise, a fast drop to about 0.35 V and then a slower one, and rises again about 1.3 ns after the fall. In the 1.8 ns low phase before rise 3, SN is back at VDD before the rise and DOUT1 reads the 0 of word 40. WLEN stays low at the idle rises 10 and 12, DOUT holds F through them, and the margin read at rise 14 reads F later than the mission reads.
+- droop.sp at fast, 125 C: the held bitline with its keeper overshoots, dips about 33 mV after the rise and recovers to about 5 mV below its precharged level; the bare bitline falls steadily to about 66 mV below it.
+- read.sp at slow and read_4ns.sp at slow, -40 C: full DOUT swings on every read, and at 4 ns DOUT of word 63 is up about 1.4 ns after its rise.
+- margin.sp and margin_short.sp at slow, 1.08 V, 125 C: full DOUT swings, with the short 0 after the rise that the datasheet describes where a 1 follows a 1.
+- bist.sp at slow: the signature bits change on every read, and BIST_DONE and BIST_PASS rise together at the end.
+- bist_abort.sp at slow: BIST_SEL falls after the abort, the self-test address stops, BIST_DONE stays low, and the four mission reads that follow give full DOUT swings.
+
+The two-step fall of LATN was not looked into further. Its 50% point, which closes the address latches, is 0.200 ns after CLK at slow, -40 C, and the mismatch run of the access bench at slow read every word.
