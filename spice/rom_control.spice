@@ -76,8 +76,8 @@ Xwe1 GN GD WLEN VDD VSS rom_nand2x4
 Xwe2 GN GD WLEN VDD VSS rom_nand2x4
 
 * precharge clock
-* PCLK also rises with LCLK, ahead of the wordline, and falls only three gates after
-* WLEN, so precharge starts once every wordline is low.
+* PCLK also rises with LCLK, ahead of the wordline, and falls only after three
+* inverters behind WLEN, so precharge starts once every wordline is low.
 Xwd1 WLEN WD1 VDD VSS rom_inv
 Xwd2 WD1 WLEND VDD VSS rom_inv
 Xwd3 WLEND WDB VDD VSS rom_inv4
