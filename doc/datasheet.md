@@ -32,9 +32,9 @@ A cycle with EN low at the rising edge leaves the array idle, and DOUT keeps the
 | clock frequency | 125 MHz | tested |
 | access time, CLK rise to DOUT (50%), mission mode | 1.401 ns max | slow, 1.08 V, -40 C |
 | access time under fixed-seed mismatch | 1.486 ns max | slow, 1.08 V, -40 C, worst of 10 samples (1.448 ns at 125 C) |
-| address setup to CLK rise, A[5:2] and A[1:0] | 0.6 ns | tested at every corner and both temperatures, and under mismatch at slow; the sweep reads every word from 0.35 ns, and from 0.6 ns the access no longer depends on it |
-| EN setup to CLK rise | 0.6 ns | tested, in both directions (the sweep below passes from 0.4 ns) |
-| address and EN hold after CLK rise | 0.1 ns | tested at every corner and both temperatures, and under mismatch at slow |
+| address setup to CLK rise, A[5:2] and A[1:0] | 0.6 ns | tested with the CLK edge of the hold row at every corner and both temperatures, and under mismatch at slow; the sweep reads every word from 0.35 ns, and from 0.6 ns the access no longer depends on it |
+| EN setup to CLK rise | 0.6 ns | tested with the CLK edge of the hold row, in both directions (the sweep below passes from 0.4 ns) |
+| address and EN hold after CLK rise | 0.1 ns | tested with CLK from a 100 ps source edge through 200 ohm, at every corner and both temperatures, and under mismatch at slow. A slower CLK rise closes the input latches later, and with it a 0.1 ns hold reads wrong words, so drive CLK with a sharp edge or hold A and EN longer |
 | DOUT valid | from the access time until 0.2 ns before the next rise, at least | tested |
 | CLK to WLEN | 0.341 ns max | slow, 1.08 V, -40 C, drawn control block (limit 0.35 ns, the project's own) |
 | WLEN to the wordline at 50%, slowest row into the drawn array | 0.188 ns max | slow, 1.08 V, -40 C, WLEN from the control block's driver, extracted column and array (limit 0.19 ns, the project's own) |
